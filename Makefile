@@ -1,0 +1,32 @@
+# bucosc build, simulation and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all gmid size sim check signoff table clean
+
+all: gmid size
+
+gmid: build/gmid/tt_nmos.csv
+
+build/gmid/tt_nmos.csv: design/gmid.py
+	$(PYTHON) design/gmid.py --out build/gmid
+
+size: gmid
+	$(PYTHON) design/size.py --tables build/gmid | tee build/size.txt
+
+sim:
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+table:
+	$(PYTHON) doc/results_table.py build/signoff/bucosc/spec/values.csv --date "$$(date -u +%F)"
+
+clean:
+	rm -rf build

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Phase-noise estimate at 1 MHz from transient and .noise runs of the oscillator."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import waveform  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+OFFSET = 1e6
+COIL_H = 17.26e-9
+COIL_OHM = 10.8
+STEP_V = 0.01
+WINDOW = 100e-9
+PROBES = "v(coil_g) v(coil_d) i(vvdd) v(xdut.vctl) v(xdut.xcore.vdet) v(xdut.xcore.vrep) i(lcoil) i(vhold)"
+COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold"]
+
+FIXTURE = """.param vdd={vdd}
+vvdd vdd 0 {{vdd}}
+lcoil coil_g coil_mid {coil_h}
+rcoil coil_mid coil_d {coil_ohm} noisy={noisy}
+iiref iref 0 10u
+rsink iref 0 1meg
+csink iref 0 1p
+ven en_source 0 {enable}
+ren en_source en 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+xdut vdd 0 coil_g coil_d iref en pd clk bucosc
+xdivider divq divqn clk divqn vdd vdd 0 sg13g2_dfrbp_1
+"""
+
+
+def environment():
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"pnoise: {', '.join(missing)} unset; run this bench through signoff")
+    return {name: os.environ[name] for name in needed}
+
+
+def deck(env, title, body, noisy=1, enable=None):
+    vdd = float(env["SIGNOFF_VDD"])
+    stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    fixture = FIXTURE.format(vdd=vdd, coil_h=COIL_H, coil_ohm=COIL_OHM, noisy=noisy,
+                             enable=enable or f"pulse(0 {vdd} 20n 1n 1n 1 2)")
+    return "\n".join([f"* {title}", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
+                      f'.include "{ROOT}/circuits/osc_core.spice"', f'.include "{ROOT}/circuits/bucosc.spice"',
+                      f'.include "{stdcell}"', ".options method=gear reltol=1e-4", fixture, body, ".end", ""])
+
+
+def simulate(env, name, text):
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / f"{name}.sp").write_text(text)
+    print(f"pnoise: running {name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise SystemExit(f"pnoise: ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    return log
+
+
+def transient(env, name, hold=None):
+    # Run to the steady state, the loop closed or the control node held
+    vdd = float(env["SIGNOFF_VDD"])
+    source = f"vhold xdut.vctl 0 {hold}" if hold is not None else "vhold hold_free 0 0\nrhold hold_free 0 1meg"
+    body = f"{source}\n.save {PROBES}\n.control\nset num_threads=1\ntran 5p 400n\nwrdata {name}.dat {PROBES}\n.endc"
+    simulate(env, name, deck(env, name, body))
+    time, data = waveform.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", COLUMNS)
+    start, stop = time[-1] - WINDOW, time[-1]
+    edges = waveform.periods(time, data["coil_g"], start, stop)
+    steady = (time >= edges[0]) & (time <= edges[-1])
+    mean = {key: waveform.mean_over(time[steady], values[steady]) for key, values in data.items()}
+    return {
+        "f": (len(edges) - 1) / (edges[-1] - edges[0]),
+        "amp": waveform.amplitude(time, data["coil_g"], start, stop),
+        "coil_amp": waveform.amplitude(time, data["coil"], start, stop),
+        "ib": -mean["supply"] - mean["hold"],
+        "vctl": mean["vctl"],
+        "det": mean["vdet"] - mean["vrep"],
+        "hold": mean["hold"],
+        "vdd": vdd,
+    }
+
+
+def noise(env, name, hold, output, frequency):
+    # Take the output noise density with the tank nodes held to ground at AC
+    body = "\n".join([
+        f"vhold hold_node 0 {hold}", "rsense_c xdut.vctl hold_node 1 noisy=0",
+        "rsense_g coil_g sense_g 1 noisy=0", "cshort_g sense_g 0 10u",
+        "rsense_d coil_d sense_d 1 noisy=0", "cshort_d sense_d 0 10u",
+        ".control", "set num_threads=1", f"noise v({output}) vvdd lin 1 {frequency} {frequency}",
+        "setplot noise1", "let density = onoise_spectrum[0]", 'echo "density_v = $&density"', ".endc"])
+    log = simulate(env, name, deck(env, name, body, noisy=0, enable=env["SIGNOFF_VDD"]))
+    found = re.findall(r"density_v = (\S+)", log)
+    if not found:
+        raise SystemExit(f"pnoise: {name} printed no noise density")
+    return float(found[-1])
+
+
+def main():
+    env = environment()
+    temp = float(env["SIGNOFF_TEMP"]) + 273.15
+
+    # Find the running point and its sensitivities
+    running = transient(env, "running")
+    low = transient(env, "held_low", running["vctl"] - STEP_V)
+    high = transient(env, "held_high", running["vctl"] + STEP_V)
+    delta_ib = high["ib"] - low["ib"]
+    delta_amp = high["amp"] - low["amp"]
+    if abs(delta_ib) < 1e-7 or abs(delta_amp) < 1e-5:
+        raise SystemExit("pnoise: the held control step moved neither the current nor the amplitude")
+    df_dib = (high["f"] - low["f"]) / delta_ib
+    df_damp = (high["f"] - low["f"]) / delta_amp
+    damp_dib = delta_amp / delta_ib
+    detector_gain = (high["det"] - low["det"]) / delta_amp
+    ota_gm = abs((high["hold"] - low["hold"]) / (high["det"] - low["det"]))
+
+    # Take the device noise into the held tank nodes at the carrier
+    f0 = running["f"]
+    gate = noise(env, "noise_gate", running["vctl"], "coil_g,sense_g", f0) ** 2
+    drain = noise(env, "noise_drain", running["vctl"], "coil_d,sense_d", f0) ** 2
+    coil_conductance = COIL_OHM / (2 * math.pi * f0 * COIL_H) ** 2
+    coil_current = 4 * BOLTZMANN * temp * coil_conductance
+    factor = 1 + (gate + drain) / coil_current
+    q_loaded = 2 * math.pi * f0 * COIL_H / COIL_OHM
+    power = running["coil_amp"] ** 2 * COIL_OHM / 2
+    leeson = 10 * math.log10(2 * factor * BOLTZMANN * temp / power * (f0 / (2 * q_loaded * OFFSET)) ** 2)
+
+    # Convert the loop's input noise through the bias current
+    detector = noise(env, "noise_detector", running["vctl"], "xdut.xcore.vdet,xdut.xcore.vrep", OFFSET) ** 2
+    ota_current = noise(env, "noise_ota", running["vctl"], "xdut.vctl,hold_node", OFFSET) ** 2
+    input_noise = detector + ota_current / ota_gm ** 2
+    bias_fm = input_noise * (df_dib / (detector_gain * damp_dib)) ** 2
+    bias_term = 10 * math.log10(bias_fm / (2 * OFFSET ** 2))
+
+    # Convert the tank's amplitude noise, taken equal to its phase noise, through df/dA
+    amplitude_noise = 2 * running["amp"] ** 2 * 10 ** (leeson / 10)
+    am_term = 10 * math.log10(df_damp ** 2 * amplitude_noise / (2 * OFFSET ** 2))
+
+    total = 10 * math.log10(sum(10 ** (term / 10) for term in (leeson, bias_term, am_term)))
+    figures = {
+        "f0_ghz": f0 / 1e9, "amp_mv": running["amp"] * 1e3, "ib_ua": running["ib"] * 1e6,
+        "coil_power_uw": power * 1e6, "noise_factor": factor, "q_loaded": q_loaded,
+        "df_dib_khz_ua": df_dib * 1e-3 * 1e-6, "df_damp_khz_mv": df_damp * 1e-3 * 1e-3,
+        "damp_dib_mv_ua": damp_dib * 1e-3, "detector_gain": detector_gain, "ota_gm_us": ota_gm * 1e6,
+        "input_noise_nv": math.sqrt(input_noise) * 1e9,
+        "pn_leeson_dbc": leeson, "pn_bias_dbc": bias_term, "pn_am_dbc": am_term, "pn_1m_dbc": total,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not np.isfinite(total):
+        raise SystemExit("pnoise: the estimate is not a number")
+
+
+if __name__ == "__main__":
+    main()

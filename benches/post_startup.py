@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Figures of the start-up, restart, wake and loop-step runs."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import waveform  # noqa: E402
+
+COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl"]
+WINDOW = 100e-9
+
+# Event times, as the decks set them
+EVENTS = {
+    "startup": {"release": 20e-9},
+    "restart": {"release": 300e-9},
+    "wake": {"release": 20e-9},
+    "step": {"release": 20e-9, "step": 250e-9},
+}
+
+
+def figures(path, mode, vdd):
+    time, data = waveform.read_wrdata(path, COLUMNS)
+    stop = time[-1]
+    start = stop - WINDOW
+    events = EVENTS[mode]
+
+    # Take the steady state from the last whole periods
+    edges = waveform.periods(time, data["coil_g"], start, stop)
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    final = waveform.amplitude(time, data["coil_g"], start, stop)
+    steady = (time >= edges[0]) & (time <= edges[-1])
+    supply = -waveform.mean_over(time[steady], data["supply"][steady])
+    control = waveform.mean_over(time[steady], data["vctl"][steady])
+    out = {
+        "f_ghz": frequency / 1e9,
+        "amp_mv": final * 1e3,
+        "idd_ma": supply * 1e3,
+        "duty_pct": waveform.duty(time, data["clk"], start, stop, vdd / 2),
+        "div_cycles": waveform.rising_edges(time, data["divq"], start, stop, vdd / 2),
+        "vds_min_mv": waveform.window(time, data["coil_d"], start, stop)[1].min() * 1e3,
+        "vctl_mv": control * 1e3,
+        "ctl_margin_mv": min(control, vdd - control) * 1e3,
+    }
+
+    # Follow the envelope from the release
+    starts, envelope = waveform.block_envelope(time, data["coil_g"], 1 / frequency, time[0], stop)
+    if mode == "step":
+        out["overshoot_pct"] = waveform.overshoot(starts, envelope, events["step"], final)
+        out["step_dip_mv"] = (final - envelope[starts >= events["step"]].min()) * 1e3
+    else:
+        out["settle_ns"] = waveform.settle_time(starts, envelope, final, 0.1 * final, events["release"]) * 1e9
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--restart", dest="mode", action="store_const", const="restart")
+    parser.add_argument("--wake", dest="mode", action="store_const", const="wake")
+    parser.add_argument("--step", dest="mode", action="store_const", const="step")
+    parser.add_argument("--data", default=None)
+    args = parser.parse_args()
+    mode = args.mode or "startup"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(args.data) if args.data else folder / "oscillator.dat"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"post: reading {path} for the {mode} figures", flush=True)
+    try:
+        values = figures(path, mode, vdd)
+    except waveform.MeasureError as error:
+        print(f"Error: {mode} figures: {error}", flush=True)
+        sys.exit(1)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of bucosc was reviewed before any circuit was drawn, by working concrete
+failing cases through it at the worst corner. The table keeps each finding, what
+was done about it and the run that shows it. A case marked open is still listed
+in ``signoff/pending``.
+
+A second reading of the plan added the cases W1 to W3. Nothing was simulated in
+that reading, so each case was first run here on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sustaining device leaves saturation at its current peak, because the
+       drain valley meets the gate peak and falls below 2 U_T at fast_hot.
+     - serious
+     - M1 is sized at the lowest inversion coefficient that keeps the fast_hot
+       valley above 2 U_T, and the sizing script prints the valley per corner.
+     - ``startup.vds_min_mv`` at every corner (project row ``vds_min``), sizing report
+   * - R2
+     - A very weak M1 is so wide that its C_gd takes the frequency under 0.85 GHz
+       with cap_cmim at wcs.
+     - serious
+     - M1 runs near an inversion coefficient of 0.4 at 160 um, and its overlap is
+       counted across the coil. The sizing script prints the frequency with
+       cap_cmim at wcs.
+     - sizing report, ``startup.f_ghz`` at slow_cold
+   * - R3
+     - With the control node parked at vdd in standby, Cc slews for up to 460 ns
+       after enable.
+     - serious
+     - csrc is turned off at its cascode gate in standby and the control node is
+       held at a preset from a replica of the control stage.
+     - ``startup.settle_ns`` at every corner, ``restart.settle_ns`` (project row)
+   * - R4
+     - The phase-noise estimate left out the loop's own noise.
+     - serious
+     - The estimate adds the Leeson term, the loop's input noise converted through
+       the bias current, and amplitude noise converted through df/dA.
+     - ``pnoise`` prints each term
+   * - R5
+     - Slicing coil_d gives up to 58% duty, because of its second harmonic.
+     - serious
+     - The slicer taps coil_g, and its load is counted in the coil_g budget.
+     - ``startup.duty_pct`` at every corner and in ten mismatch samples
+   * - R6
+     - A real detector unit leaves the exponential law, so the replica ratio of
+       the ideal law puts the amplitude above 130 mV at 85 C.
+     - serious
+     - The ratio is chosen from the detector unit's own characteristic, and the
+       sizing script prints the balance amplitude at both temperature ends.
+     - sizing report, ``startup.amp_mv`` at slow_cold and fast_hot
+   * - R7
+     - A free-running osc_ctrl counter draws about 175 uA.
+     - minor
+     - The counter's clock is to be gated once ready is set. osc_ctrl is not built
+       yet.
+     - open, listed
+   * - R8
+     - A whole sign-off run is long on two cores.
+     - minor
+     - Benches start at 20 ns and last 480 ns, and the circuit fault is aimed at
+       the short slicer bench.
+     - the measured run time in the README
+   * - R9
+     - The envelope model cannot start from zero amplitude.
+     - minor
+     - A seed term in the model. The model is not built yet.
+     - open, listed
+   * - R10
+     - Long-channel V_T0 puts every DC level of M1 about 0.2 V too low.
+     - serious
+     - Every DC level comes from the gm/ID tables at 0.13 um at the three corners.
+     - ``make gmid``, sizing report, ``startup.f_ghz``
+   * - R11
+     - At slow_cold the current source had 0.47 V and the OTA output could not go
+       low enough, so nothing oscillated.
+     - critical
+     - csrc works with 0.45 V across it, and its current no longer depends on how
+       low the OTA output can go.
+     - ``startup`` at slow_cold
+   * - R12
+     - A PMOS current source set by its gate voltage alone runs away at fast_hot
+       and latches the loop at 6 mA.
+     - critical
+     - The control current is bounded by a copy of iref and mirrored into csrc, so
+       the full-on current is fixed by the reference.
+     - project rows ``idd_every_corner`` and ``control_margin``
+   * - R13
+     - The replica ratio of 5 gives 125 to 146 mV in a full loop.
+     - serious
+     - The ratio comes from the unit's own curves at both temperature ends, with
+       short units.
+     - ``startup.amp_mv`` at slow_cold and fast_hot
+   * - R14
+     - An OTA output device in triode leaves 14 mV at the OTA input.
+     - minor
+     - The OTA output stays in saturation over the control range.
+     - ``startup.amp_mv`` at every corner, ``startup.ctl_margin_mv``
+   * - W1
+     - Leaving power-down with en already high skips the preset of standby.
+     - serious
+     - The bias block holds standby for a wake time after pd falls.
+     - ``wake.settle_ns`` at every corner (project row ``wake_settle``)
+   * - W2
+     - The csrc main gate cannot be both a diode node of the bounded mirror and the
+       loop's integrating node.
+     - serious
+     - Cc and the preset sit on the OTA output, ahead of the bounded control stage,
+       and the csrc main gate is a fast mirror node.
+     - ``startup.settle_ns``, ``loopstep.overshoot_pct``
+   * - W3
+     - Overshoot read in the last 100 ns misses the first, largest peak of a poorly
+       damped loop.
+     - serious
+     - The loop-step figure takes the final amplitude from the last 100 ns and the
+       deviation and overshoot from the step onward.
+     - ``tests/test_waveform.py`` on a known ringing envelope, ``loopstep.overshoot_pct``
