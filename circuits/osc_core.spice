@@ -1,9 +1,9 @@
 * Oscillator core
-.subckt osc_core vdd vss coil_g coil_d vctl vbn vbp vcasc vpre
+.subckt osc_core vdd vss coil_g coil_d vctl vref vbn vbnota vbp vcasc
 xsustain coil_g coil_d vss sustain
-xcsrc vdd vss coil_d vctl vbn vbp vcasc vpre csrc
+xcsrc vdd vss coil_d vctl vref vbn vbp vcasc csrc
 xpkdet vdd vss coil_g vdet vrep vbp pkdet
-xota vdd vss vdet vrep vctl vbn ota
+xota vdd vss vdet vrep vctl vbnota ota
 
 * Estimated wire loads, dropped once the core is drawn and extracted
 cwire_g coil_g vss 25f

@@ -16,6 +16,6 @@ xloadp mirror mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 xloadm out mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 
 * loop capacitor
-* 3 pF: crossover 9 to 12 MHz with a plant gain of 3
-xcc out vss cap_cmim w=45u l=45u
+* 1 pF: crossover near 8 MHz with the measured plant gain, and the preset charges it within 60 ns of wake
+xcc out vss cap_cmim w=25.8u l=25.8u
 .ends

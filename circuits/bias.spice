@@ -1,0 +1,69 @@
+* bias reference mirror, gating and preset
+.subckt bias vdd vss iref en pd vbp vbn vbnota vcasc vref vctl run
+
+* pd and en inverters
+xpdbn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpdbp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* reference diode
+* one vbp unit: 10 uA at 1 uA/um
+xreference vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* Disconnect the pin in power-down so the external sink draws nothing through the diode.
+xpinn vbp pdb iref vss sg13_lv_nmos w=4u l=0.13u
+xpinp vbp pd iref vdd sg13_lv_pmos w=8u l=0.13u
+xparkp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* NMOS diode for the sinks
+xfeedn vbn vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* one vbn unit: 10 uA
+xdioden vbn vbn vss vss sg13_lv_nmos w=4u l=1u
+xparkn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
+
+* steering reference of the control stage
+* 35 kohm above a control-pair diode: vref near 0.7 V, mid-range of the OTA output
+xfeedref vref vbp vdd vdd sg13_lv_pmos w=10u l=1u
+xrref vref refdiode vss rppd w=0.5u l=67u b=0
+xdioderef refdiode refdiode vss vss sg13_lv_nmos w=10u l=0.5u
+
+* cascode gate
+* 25 kohm sets about 0.25 V across the csrc units, enough for 40 uA a unit at full-on
+xrcasc vdd casctop vss rppd w=0.5u l=48u b=0
+xdiodecasc cascgen cascgen casctop vdd sg13_lv_pmos w=4u l=0.13u
+xsinkcasc1 cascgen vbn vss vss sg13_lv_nmos w=4u l=1u
+xpasscascn cascgen run vcasc vss sg13_lv_nmos w=2u l=0.13u
+xpasscascp cascgen runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
+xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* preset of the control node
+* Replica of the control stage with 10 of 30 uA on the preset side, so the csrc starts near 1.2 times its running current.
+xpretail1 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
+xpretail2 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
+xpretail3 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
+xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
+xpredump vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
+xfeedpre vpre vbp vdd vdd sg13_lv_pmos w=10u l=1u
+xholdn vpre runb vctl vss sg13_lv_nmos w=2u l=0.13u
+xholdp vpre run vctl vdd sg13_lv_pmos w=4u l=0.13u
+
+* OTA tail gate, off outside run so the preset is not loaded
+xotapass vbn run vbnota vss sg13_lv_nmos w=1u l=0.13u
+xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* wake delay after power-down
+* 10 uA into 1 pF crosses the inverter near 55 ns after the bias is up.
+xcharge wake vbp vdd vdd sg13_lv_pmos w=10u l=1u
+xwakecap wake vss cap_cmim w=25.8u l=25.8u
+xwakereset wake pd vss vss sg13_lv_nmos w=1u l=0.13u
+xwakebn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u
+xwakebp wakeb wake vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* run = wake and en
+xnorn1 run wakeb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnorn2 run enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnorp1 norp wakeb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnorp2 run enb norp vdd sg13_lv_pmos w=2u l=0.13u
+xrunbn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrunbp runb run vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends bias
