@@ -20,11 +20,12 @@ COIL_H = 17.26e-9
 COIL_OHM = 10.8
 STEP_V = 0.01
 WINDOW = 100e-9
-PROBES = "v(coil_g) v(coil_d) i(vvdd) v(xdut.vctl) v(xdut.xcore.vdet) v(xdut.xcore.vrep) i(lcoil) i(vhold)"
-COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold"]
+PROBES = ("v(coil_g) v(coil_d) i(vvdd) v(xdut.vctl) v(xdut.xcore.vdet) v(xdut.xcore.vrep) i(lcoil) i(vhold) "
+          "@n.xdut.xcore.xsustain.xm1.nsg13_lv_nmos[ids]")
+COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold", "ib"]
 
 FIXTURE = """.param vdd={vdd}
-vvdd vdd 0 {{vdd}}
+vvdd vdd 0 {{vdd}} ac 1
 lcoil coil_g coil_mid {coil_h}
 rcoil coil_mid coil_d {coil_ohm} noisy={noisy}
 iiref iref 0 10u
@@ -74,7 +75,7 @@ def transient(env, name, hold=None):
     # Run to the steady state, the loop closed or the control node held
     vdd = float(env["SIGNOFF_VDD"])
     source = f"vhold xdut.vctl 0 {hold}" if hold is not None else "vhold hold_free 0 0\nrhold hold_free 0 1meg"
-    body = f"{source}\n.save {PROBES}\n.control\nset num_threads=1\ntran 5p 400n\nwrdata {name}.dat {PROBES}\n.endc"
+    body = f"{source}\n.save {PROBES}\n.control\nset num_threads=1\ntran 5p 300n\nwrdata {name}.dat {PROBES}\n.endc"
     simulate(env, name, deck(env, name, body))
     time, data = waveform.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", COLUMNS)
     start, stop = time[-1] - WINDOW, time[-1]
@@ -85,7 +86,7 @@ def transient(env, name, hold=None):
         "f": (len(edges) - 1) / (edges[-1] - edges[0]),
         "amp": waveform.amplitude(time, data["coil_g"], start, stop),
         "coil_amp": waveform.amplitude(time, data["coil"], start, stop),
-        "ib": -mean["supply"] - mean["hold"],
+        "ib": mean["ib"],
         "vctl": mean["vctl"],
         "det": mean["vdet"] - mean["vrep"],
         "hold": mean["hold"],
@@ -106,6 +107,20 @@ def noise(env, name, hold, output, frequency):
     if not found:
         raise SystemExit(f"pnoise: {name} printed no noise density")
     return float(found[-1])
+
+
+def leeson_dbc(factor, temp, power, f0, q_loaded, offset=OFFSET):
+    # Leeson's form at the offset, from the noise factor and the coil's lost power
+    return 10 * math.log10(2 * factor * BOLTZMANN * temp / power * (f0 / (2 * q_loaded * offset)) ** 2)
+
+
+def fm_dbc(frequency_noise, offset=OFFSET):
+    # Phase noise of a frequency-noise density in Hz^2/Hz
+    return 10 * math.log10(frequency_noise / (2 * offset ** 2))
+
+
+def power_sum_db(terms):
+    return 10 * math.log10(sum(10 ** (term / 10) for term in terms))
 
 
 def main():
@@ -135,20 +150,20 @@ def main():
     factor = 1 + (gate + drain) / coil_current
     q_loaded = 2 * math.pi * f0 * COIL_H / COIL_OHM
     power = running["coil_amp"] ** 2 * COIL_OHM / 2
-    leeson = 10 * math.log10(2 * factor * BOLTZMANN * temp / power * (f0 / (2 * q_loaded * OFFSET)) ** 2)
+    leeson = leeson_dbc(factor, temp, power, f0, q_loaded)
 
     # Convert the loop's input noise through the bias current
     detector = noise(env, "noise_detector", running["vctl"], "xdut.xcore.vdet,xdut.xcore.vrep", OFFSET) ** 2
     ota_current = noise(env, "noise_ota", running["vctl"], "xdut.vctl,hold_node", OFFSET) ** 2
     input_noise = detector + ota_current / ota_gm ** 2
     bias_fm = input_noise * (df_dib / (detector_gain * damp_dib)) ** 2
-    bias_term = 10 * math.log10(bias_fm / (2 * OFFSET ** 2))
+    bias_term = fm_dbc(bias_fm)
 
     # Convert the tank's amplitude noise, taken equal to its phase noise, through df/dA
     amplitude_noise = 2 * running["amp"] ** 2 * 10 ** (leeson / 10)
-    am_term = 10 * math.log10(df_damp ** 2 * amplitude_noise / (2 * OFFSET ** 2))
+    am_term = fm_dbc(df_damp ** 2 * amplitude_noise)
 
-    total = 10 * math.log10(sum(10 ** (term / 10) for term in (leeson, bias_term, am_term)))
+    total = power_sum_db((leeson, bias_term, am_term))
     figures = {
         "f0_ghz": f0 / 1e9, "amp_mv": running["amp"] * 1e3, "ib_ua": running["ib"] * 1e6,
         "coil_power_uw": power * 1e6, "noise_factor": factor, "q_loaded": q_loaded,

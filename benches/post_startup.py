@@ -56,7 +56,9 @@ def figures(path, mode, vdd):
         out["overshoot_pct"] = waveform.overshoot(starts, envelope, events["step"], final)
         out["step_dip_mv"] = (final - envelope[starts >= events["step"]].min()) * 1e3
     else:
-        out["settle_ns"] = waveform.settle_time(starts, envelope, final, 0.1 * final, events["release"]) * 1e9
+        settle, settled = waveform.settle_or_end(starts, envelope, final, 0.1 * final, events["release"])
+        out["settle_ns"] = settle * 1e9
+        out["settled"] = int(settled)
     return out
 
 

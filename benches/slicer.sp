@@ -28,25 +28,18 @@ xdut slicer_vdd 0 coil_g run clk slicer
 * load clk with a divide-by-two flop
 xdivider divq divqn clk divqn vdd vdd 0 sg13g2_dfrbp_1
 
-* turn clk into a smooth 0 to 1 for the duty cycle
-bhigh high 0 v = 0.5 * (1 + tanh(40 * (v(clk) - {vdd} / 2)))
-
 .control
 set num_threads=1
 tran 5p 150n
 
-* measure duty and current over 40 whole periods
-meas tran start when v(clk)={vdd/2} rise=1 td=105n
-meas tran stop when v(clk)={vdd/2} rise=41 td=105n
-meas tran hightime integ v(high) from=$&start to=$&stop
-meas tran idd avg i(vsense) from=$&start to=$&stop
-let duty_pct = 100 * hightime / (stop - start)
-let idd_ua = 1e6 * idd
+* measure the current while running, over 40 ns
+meas tran idd avg i(vsense) from=105n to=145n
+let idd_ua = 1e6 * abs(idd)
 
 * measure the current while stopped
 meas tran idle avg i(vsense) from=5n to=19n
 let idle_ua = 1e6 * abs(idle)
-print duty_pct idd_ua idle_ua
+print idd_ua idle_ua
 
 * write the first-stage input for the settling figure, and clk
 wrdata slicer_in.dat v(xdut.input)

@@ -22,27 +22,33 @@ xdioden vbn vbn vss vss sg13_lv_nmos w=4u l=1u
 xparkn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * steering reference of the control stage
-* 35 kohm above a control-pair diode: vref near 0.7 V, mid-range of the OTA output
-xfeedref vref vbp vdd vdd sg13_lv_pmos w=10u l=1u
-xrref vref refdiode vss rppd w=0.5u l=67u b=0
-xdioderef refdiode refdiode vss vss sg13_lv_nmos w=10u l=0.5u
+* Copy the OTA load at its own current density, so the loop balances with the OTA output at its mirror
+* level. The OTA gain is only about 25, and any other level leaves a corner-dependent input offset.
+xsinkref vref vbn vss vss sg13_lv_nmos w=4u l=1u
+xloadref1 vref vref vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xloadref2 vref vref vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 
 * cascode gate
 * 25 kohm sets about 0.25 V across the csrc units, enough for 40 uA a unit at full-on
 xrcasc vdd casctop vss rppd w=0.5u l=48u b=0
 xdiodecasc cascgen cascgen casctop vdd sg13_lv_pmos w=4u l=0.13u
 xsinkcasc1 cascgen vbn vss vss sg13_lv_nmos w=4u l=1u
+* 2 pF reservoir: the cascode gates take their charge from it at enable, so the current
+* steps on within a nanosecond and the step itself kicks the tank
+xcascres cascgen vss cap_cmim w=36.5u l=36.5u
 xpasscascn cascgen run vcasc vss sg13_lv_nmos w=2u l=0.13u
 xpasscascp cascgen runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
 xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * preset of the control node
-* Replica of the control stage with 10 of 30 uA on the preset side, so the csrc starts near 1.2 times its running current.
+* Replica of the control stage with 10 of 30 uA on the preset side, so the control node starts at vref,
+* where a third of the control tail flows, close to the running share
 xpretail1 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
 xpretail2 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
 xpretail3 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
 xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
-xpredump vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
+xpredump1 vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
+xpredump2 vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
 xfeedpre vpre vbp vdd vdd sg13_lv_pmos w=10u l=1u
 xholdn vpre runb vctl vss sg13_lv_nmos w=2u l=0.13u
 xholdp vpre run vctl vdd sg13_lv_pmos w=4u l=0.13u

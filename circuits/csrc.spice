@@ -8,8 +8,10 @@ xtail2 tail vbn vss vss sg13_lv_nmos w=4u l=1u
 xtail3 tail vbn vss vss sg13_lv_nmos w=4u l=1u
 xtail4 tail vbn vss vss sg13_lv_nmos w=4u l=1u
 * weak inversion at 10 to 20 uA for a steep steer, L = 0.5 um for headroom on tail
+* The dump side is two units, so the running share of about a third flows with vctl near vref.
 xcontrol mirror vctl tail vss sg13_lv_nmos w=10u l=0.5u
-xdump vdd vref tail vss sg13_lv_nmos w=10u l=0.5u
+xdump1 vdd vref tail vss sg13_lv_nmos w=10u l=0.5u
+xdump2 vdd vref tail vss sg13_lv_nmos w=10u l=0.5u
 
 * fast mirror diode
 * 6 um at 0.2 um: 1.8 uA/um at 11 uA, gate node pole above 100 MHz

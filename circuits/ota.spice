@@ -6,9 +6,10 @@
 xtail tail vbn vss vss sg13_lv_nmos w=4u l=1u
 
 * input pair
-* moderate inversion for about 65 uS, 8 um2 for offset
-xinputp mirror inp tail vss sg13_lv_nmos w=4u l=2u
-xinputm out inm tail vss sg13_lv_nmos w=4u l=2u
+* 2 um by 4 um: the higher V_GS drops the tail near 0.3 V, so the output stays in saturation down to
+* about 0.45 V with the detector near 0.95 V at slow_cold
+xinputp mirror inp tail vss sg13_lv_nmos w=2u l=4u
+xinputm out inm tail vss sg13_lv_nmos w=2u l=4u
 
 * mirror load
 * weak inversion keeps the mirror node high enough for the input drains at slow_cold

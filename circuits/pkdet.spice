@@ -6,8 +6,8 @@
 xdetector vss coil_g follower follower sg13_lv_pmos w=20u l=0.15u ng=8
 * one vbp unit: 10 uA
 xsourcedet vdet vbp vdd vdd sg13_lv_pmos w=10u l=1u
-* 10 mV at 10 uA, a temperature-flat part of the replica offset
-xoffset vdet follower vss rppd w=2u l=7u b=0
+* 40 mV at 10 uA, the whole replica offset, so the balance carries no ln M term
+xoffset vdet follower vss rppd w=2u l=27.5u b=0
 * 0.3 pF: hold pole near 100 MHz at fast_hot
 xholddet follower vss cap_cmim w=14u l=14u
 
@@ -18,11 +18,10 @@ xfiltercap1 filter vss cap_cmim w=6u l=6u
 xfilter2 filter gate vss rppd w=0.5u l=40u b=0
 xfiltercap2 gate vss cap_cmim w=6u l=6u
 
-* replica, two detector units
-* M = 2 holds the balance near 100 mV with this unit
-xreplica1 vss gate vrep vrep sg13_lv_pmos w=20u l=0.15u ng=8
-xreplica2 vss gate vrep vrep sg13_lv_pmos w=20u l=0.15u ng=8
-* one vbp unit: 10 uA shared by both units
+* replica, one detector unit
+* M = 1 with a flat offset: the PTAT term of M = 2 took the amplitude from 73 mV at slow_cold to 144 mV at fast_hot
+xreplica vss gate vrep vrep sg13_lv_pmos w=20u l=0.15u ng=8
+* one vbp unit: 10 uA
 xsourcerep vrep vbp vdd vdd sg13_lv_pmos w=10u l=1u
 * matches the detector hold
 xholdrep vrep vss cap_cmim w=14u l=14u

@@ -21,12 +21,17 @@ X_TARGET = 3.0
 # Chosen sizes (must match circuits/)
 M1_WIDTH_UM = 160.0
 M1_LENGTH_UM = 0.13
-IB_NOMINAL = 350e-6
-DETECTOR_LENGTH_UM = 0.2
-DETECTOR_WIDTH_UM = 4.0
+IB_NOMINAL = 540e-6
+DETECTOR_LENGTH_UM = 0.13
+DETECTOR_WIDTH_UM = 20.0
 DETECTOR_BIAS = 10e-6
-DETECTOR_RATIO = 4.0
-DETECTOR_COUPLING = 0.9
+DETECTOR_RATIO = 2.0
+DETECTOR_OFFSET = 10e-3
+RATIOS_SHOWN = (2.0, 3.0, 4.0)
+
+# Share of the gate swing that acts on the detector at 1 GHz, fitted to the 110 mV
+# of the start-up run at typical
+DETECTOR_COUPLING = 0.84
 DRAIN_TO_GATE = 1.35
 OVERLAP_F_PER_UM = 0.65e-15
 CMIM_SPREAD = 0.10
@@ -152,10 +157,13 @@ class Table:
         return sum(self.current(vgs + amplitude * math.cos(2 * math.pi * k / points)) for k in range(points)) / points
 
 
-def detector_amplitude(table, ratio=DETECTOR_RATIO, bias=DETECTOR_BIAS, width_um=DETECTOR_WIDTH_UM, coupling=DETECTOR_COUPLING):
-    # Find the gate amplitude whose mean detector current is ratio times the quiet replica unit
-    quiet = table.vgs_for(bias / ratio / width_um)
-    target = ratio * table.current(quiet)
+def detector_amplitude(table, ratio=DETECTOR_RATIO, bias=DETECTOR_BIAS, width_um=DETECTOR_WIDTH_UM,
+                       coupling=DETECTOR_COUPLING, offset=DETECTOR_OFFSET):
+    # Find the gate amplitude at which the detector carries its bias at the replica's level less the offset
+    quiet = table.vgs_for(bias / ratio / width_um) - offset
+    target = bias / width_um
+    if table.current(quiet) >= target:
+        return 0.0
     low, high = 0.0, 0.5
     for _ in range(60):
         middle = (low + high) / 2
@@ -192,6 +200,8 @@ def report(tables):
     for corner, temp in CORNER_TEMPS.items():
         detector, sustain = tables[corner]
         amp = detector_amplitude(detector)
+        shown = ", ".join(f"M = {ratio:g}: {detector_amplitude(detector, ratio) * 1e3:.0f} mV" for ratio in RATIOS_SHOWN)
+        print(f"{corner}: detector balance {shown}")
         gate = running_gate_level(sustain, IB_NOMINAL, amp, M1_WIDTH_UM)
         density = IB_NOMINAL / M1_WIDTH_UM
         static = sustain.vgs_for(density)
@@ -199,7 +209,7 @@ def report(tables):
         gm_id = sustain.at(static, "gm_id")
         cgg = sustain.at(static, "cgg_per_w") * M1_WIDTH_UM
         overlap = OVERLAP_F_PER_UM * M1_WIDTH_UM
-        print(f"{corner}: detector M = {DETECTOR_RATIO:g} balances at amp_mv = {amp * 1e3:.1f}")
+        print(f"{corner}: detector M = {DETECTOR_RATIO:g} with {DETECTOR_OFFSET * 1e3:g} mV balances at amp_mv = {amp * 1e3:.1f}")
         print(f"{corner}: M1 ic = {sustain.at(static, 'ic'):.2f}, gm_id = {gm_id:.1f} /V, vgs_static = {static:.3f} V, "
               f"gate_dc_running = {gate:.3f} V, drain_valley_mv = {valley * 1e3:.0f} (floor {2 * thermal_voltage(temp) * 1e3:.0f})")
         for label, spread in (("nominal", 0.0), ("wcs", CMIM_SPREAD)):

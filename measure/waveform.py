@@ -118,6 +118,16 @@ def settle_time(times, values, final, tolerance, since):
     return float(times[last + 1] - since)
 
 
+def settle_or_end(times, values, final, tolerance, since):
+    # Settling time, or the time to the end of the record when the values never settle
+    try:
+        return settle_time(times, values, final, tolerance, since), True
+    except MeasureError as error:
+        if "never settle" not in str(error):
+            raise
+        return float(np.asarray(times)[-1] - since), False
+
+
 def overshoot(times, values, step, final):
     # Overshoot past the final value, as a share of the largest deviation after the step
     times, values = np.asarray(times), np.asarray(values)

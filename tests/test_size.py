@@ -72,8 +72,13 @@ def test_exponential_detector():
         def mean_current(self, vgs, amplitude, points=256):
             return size.Table.mean_current(self, vgs, amplitude, points)
 
-    amplitude = size.detector_amplitude(Exponential(), ratio=4.0, coupling=1.0)
+    amplitude = size.detector_amplitude(Exponential(), ratio=4.0, coupling=1.0, offset=0.0)
     assert amplitude / Exponential.slope == pytest.approx(size.x_for_b0(4.0), rel=0.01)
+
+    # Check the replica offset raises the balance, as a larger ratio would
+    shifted = size.detector_amplitude(Exponential(), ratio=4.0, coupling=1.0, offset=0.01)
+    larger = math.exp(0.01 / Exponential.slope) * 4.0
+    assert shifted / Exponential.slope == pytest.approx(size.x_for_b0(larger), rel=0.01)
 
 
 def test_frequency_of_ideal_tank():

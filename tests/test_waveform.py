@@ -65,6 +65,15 @@ def test_settle_counts_the_last_excursion():
     assert waveform.settle_time(times, values, 1.0, 0.1, 0.0) == pytest.approx(41e-9)
 
 
+def test_settle_or_end_reports_the_record_length():
+    times = np.arange(10) * 1e-9
+    assert waveform.settle_or_end(times, np.zeros(10), 1.0, 0.1, 2e-9) == (pytest.approx(7e-9), False)
+    values = np.array([0, 0, 0, 1, 1, 1, 1, 1, 1, 1.0])
+    assert waveform.settle_or_end(times, values, 1.0, 0.1, 0.0) == (pytest.approx(3e-9), True)
+    with pytest.raises(waveform.MeasureError):
+        waveform.settle_or_end(times, values, 1.0, 0.1, 20e-9)
+
+
 def test_settle_never():
     times = np.arange(0, 10) * 1e-9
     with pytest.raises(waveform.MeasureError):

@@ -1,0 +1,70 @@
+Design notes
+============
+
+These notes keep each failure met while the first transistor-level oscillator was
+built, with its cause and fix. Figures are schematic, from ngspice at the typical
+corner unless a note says otherwise. Runs named "scratch" were made by hand on a
+copy of a testbench and are not part of sign-off.
+
+Control stage railed at the OTA's low limit
+-------------------------------------------
+
+The first start-up run regulated at 156 mV with 841 uA in the sustaining device.
+The control node sat at 0.45 V, under the OTA tail (about 0.47 V), so the OTA
+output device was in triode and the loop could not lower the current.
+
+Cause: the steering reference of the control stage was taken from the diode at the
+bottom of its resistor (0.28 V) instead of from the top (0.64 V). The pair balanced
+near 0.3 V, which the NMOS-input OTA cannot reach.
+
+Fix: vref is taken at the top of the 35 kohm resistor, mid-range of the OTA output.
+The next run regulated at 110 mV and 543 uA with the control node at 0.65 V.
+
+Current source in triode at full-on
+-----------------------------------
+
+With 18 kohm in the cascode bias generator the csrc units had 0.08 V across them at
+40 uA a unit, and the full-on command gave 750 uA instead of 1.28 mA.
+
+Cause: the cascode gate follows a diode at 10 uA, while a unit at full-on runs at
+40 uA and needs about 0.1 V more of gate drive.
+
+Fix: 25 kohm, so the units keep 0.19 V at full-on. The operating point at full-on
+then gave 1.25 mA in the sustaining device, inside the 1.2 to 1.5 mA window.
+
+Sustaining current above the plan
+---------------------------------
+
+The loop holds 110 mV with about 540 uA in M1, against the 350 uA of the plan. A
+scratch kick test with an ideal 600 uA feed and the sustaining block alone grew
+with a time constant of 7 to 9 ns, where the coil alone would allow about 3 ns at
+twice the critical transconductance.
+
+Cause: M1 at 0.13 um runs at a gm/I_D near 17 /V, not 20 to 25, and its own output
+conductance (about 0.5 mA/V at the running point) and node capacitances raise the
+effective critical transconductance to about 6 to 7 mA/V.
+
+Fix: none needed for the binding rows. The supply current is 0.83 mA at typical,
+inside the 1.1 mA row, and the 0.7 mA stretch row is missed and printed.
+
+Slow wake from power-down
+-------------------------
+
+A scratch run of the wake testbench (pd falls at 20 ns with en high) had not
+settled at 480 ns. The preset node charged 3 pF of loop capacitor with 10 uA, which
+took about 180 ns, and the tank then started from numerical noise alone.
+
+Cause: the loop capacitor was sized for a crossover it does not reach, and after
+power-down the tank nodes sit at 46 mV, so the enable step finds M1 off.
+
+Fix: the loop capacitor is 1 pF, and one vbp unit keeps M1 near its threshold in
+standby, so the enable step kicks a live tank.
+
+Replica ratio below the planned range
+-------------------------------------
+
+The plan expected a replica of 3.5 to 4 detector units. With the chosen unit
+(20 um by 0.15 um, 8 fingers, at 10 uA) the detector's shift at 110 mV is about
+40 mV, 70% of the ideal exponential law, and a replica of 4 units would balance near
+150 mV. The replica holds 2 units plus a 10 mV drop in rppd, which balances at
+110 mV at typical.
