@@ -19,6 +19,7 @@ xdiode mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.2u
 
 * output units, N = 32
 * The cascode gate turns the output off in standby while the diode keeps its preset level.
+* begin output units, typed out by circuits/csrc_units.py
 xunit1 source1 mirror vdd vdd sg13_lv_pmos w=6u l=0.2u
 xcascode1 coil_d vcasc source1 vdd sg13_lv_pmos w=4u l=0.13u
 xunit2 source2 mirror vdd vdd sg13_lv_pmos w=6u l=0.2u
@@ -83,6 +84,7 @@ xunit31 source31 mirror vdd vdd sg13_lv_pmos w=6u l=0.2u
 xcascode31 coil_d vcasc source31 vdd sg13_lv_pmos w=4u l=0.13u
 xunit32 source32 mirror vdd vdd sg13_lv_pmos w=6u l=0.2u
 xcascode32 coil_d vcasc source32 vdd sg13_lv_pmos w=4u l=0.13u
+* end output units
 
 * standby keep-alive
 * One vbp unit holds M1 near its threshold while the cascodes are off, so the enable step kicks a live tank.

@@ -21,17 +21,17 @@ X_TARGET = 3.0
 # Chosen sizes (must match circuits/)
 M1_WIDTH_UM = 160.0
 M1_LENGTH_UM = 0.13
-IB_NOMINAL = 540e-6
+IB_NOMINAL = 410e-6
 DETECTOR_LENGTH_UM = 0.13
 DETECTOR_WIDTH_UM = 20.0
 DETECTOR_BIAS = 10e-6
-DETECTOR_RATIO = 2.0
-DETECTOR_OFFSET = 10e-3
-RATIOS_SHOWN = (2.0, 3.0, 4.0)
+DETECTOR_RATIO = 1.0
+DETECTOR_OFFSET = 40e-3
+RATIOS_SHOWN = (1.0, 2.0, 3.0, 4.0)
 
-# Share of the gate swing that acts on the detector at 1 GHz, fitted to the 110 mV
+# Share of the gate swing that acts on the detector at 1 GHz, fitted to the 101 mV
 # of the start-up run at typical
-DETECTOR_COUPLING = 0.84
+DETECTOR_COUPLING = 0.95
 DRAIN_TO_GATE = 1.35
 OVERLAP_F_PER_UM = 0.65e-15
 CMIM_SPREAD = 0.10

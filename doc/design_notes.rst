@@ -60,11 +60,71 @@ power-down the tank nodes sit at 46 mV, so the enable step finds M1 off.
 Fix: the loop capacitor is 1 pF, and one vbp unit keeps M1 near its threshold in
 standby, so the enable step kicks a live tank.
 
+Slow start from enable
+----------------------
+
+With the keep-alive in place, the start-up run still took about 60 ns before the
+tank began to grow, and the loop wound up meanwhile, so the amplitude overshot to
+175 mV before it settled (settle_ns 110 to 170 at typical).
+
+Cause: the cascode gate was pulled from vdd to its bias by the 10 uA generator
+alone, so the sustaining current ramped up over about 20 ns. A ramp that slow does
+not kick the tank, and the oscillation had to grow from numerical noise.
+
+Fix: a 2 pF reservoir on the cascode bias generator. At enable the cascode gates
+take their charge from it, the current steps on within a nanosecond, and the step
+kicks the tank by some tens of millivolts. Settling at typical fell to 53 ns.
+
+Amplitude spread over the corners
+---------------------------------
+
+The gate amplitude must stay within 70 to 130 mV at every corner. Three attempts
+were recorded, each from the start-up testbench through ``signoff sim`` at the
+three locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - slow_cold
+     - tt
+     - fast_hot
+   * - 1
+     - replica of 2 detector units and a 10 mV rppd offset, control-stage
+       reference from a diode and resistor (0.64 V)
+     - 72.8 mV
+     - 109.9 mV
+     - 143.7 mV
+   * - 2
+     - replica of 1 unit and a 35 mV rppd offset, so the balance holds no ln M term
+     - 64.0 mV
+     - 105.9 mV
+     - 129.5 mV
+   * - 3
+     - as 2, with the control-stage reference copied from the OTA load and longer
+       OTA inputs
+     - 79.3 mV
+     - 93.6 mV
+     - 100.4 mV
+
+Cause: the five-transistor OTA has a DC gain of only about 25 (the NMOS input
+devices have an output conductance of 2.8 uS at 5 uA, even at 4 um). With the
+control node held near 0.64 V by a fixed reference, the OTA output sat up to 0.45 V
+away from its mirror level, which left an input offset of -19 mV at fast_hot and
++5 mV at slow_cold. The detector turns that into tens of millivolts of amplitude.
+Attempt 2 showed that the ln M term of the replica was a smaller part of the spread.
+
+Fix: the control stage steers around a copy of the OTA load at its own current
+density, so the loop balances with the OTA output near its mirror level at every
+corner, and the systematic offset nearly vanishes. The offset was then raised to
+40 mV to centre the amplitude in its window.
+
 Replica ratio below the planned range
 -------------------------------------
 
 The plan expected a replica of 3.5 to 4 detector units. With the chosen unit
-(20 um by 0.15 um, 8 fingers, at 10 uA) the detector's shift at 110 mV is about
-40 mV, 70% of the ideal exponential law, and a replica of 4 units would balance near
-150 mV. The replica holds 2 units plus a 10 mV drop in rppd, which balances at
-110 mV at typical.
+(20 um by 0.15 um, 8 fingers, at 10 uA) the sizing script puts the balance of 4
+units at 184 mV at typical, far above the window. The replica is one unit, and its
+whole offset is a 40 mV drop in rppd from the detector's own bias current. The
+sizing script shows the balance for 2, 3 and 4 units at each corner.

@@ -29,16 +29,17 @@ that reading, so each case was first run here on the shortest bench that shows i
      - A very weak M1 is so wide that its C_gd takes the frequency under 0.85 GHz
        with cap_cmim at wcs.
      - serious
-     - M1 runs near an inversion coefficient of 0.4 at 160 um, and its overlap is
-       counted across the coil. The sizing script prints the frequency with
-       cap_cmim at wcs.
+     - M1 is 160 um at 0.13 um and runs near an inversion coefficient of 0.6, and
+       its overlap is counted across the coil. The sizing script prints the node
+       capacitances and 0.89 GHz with cap_cmim at wcs.
      - sizing report, ``startup.f_ghz`` at slow_cold
    * - R3
      - With the control node parked at vdd in standby, Cc slews for up to 460 ns
        after enable.
      - serious
      - csrc is turned off at its cascode gate in standby and the control node is
-       held at a preset from a replica of the control stage.
+       held at a preset from a replica of the control stage. A reservoir on the
+       cascode bias makes the current step on at enable, which kicks the tank.
      - ``startup.settle_ns`` at every corner, ``restart.settle_ns`` (project row)
    * - R4
      - The phase-noise estimate left out the loop's own noise.
@@ -55,8 +56,10 @@ that reading, so each case was first run here on the shortest bench that shows i
      - A real detector unit leaves the exponential law, so the replica ratio of
        the ideal law puts the amplitude above 130 mV at 85 C.
      - serious
-     - The ratio is chosen from the detector unit's own characteristic, and the
-       sizing script prints the balance amplitude at both temperature ends.
+     - The sizing script prints the balance of 1 to 4 units at each corner from the
+       unit's own characteristic. With this unit 3.5 to 4 units would balance near
+       190 mV, so the replica is one unit with a flat 40 mV offset in rppd. The
+       plan's range of 3.5 to 4 is not held, for that reason.
      - sizing report, ``startup.amp_mv`` at slow_cold and fast_hot
    * - R7
      - A free-running osc_ctrl counter draws about 175 uA.
@@ -97,25 +100,30 @@ that reading, so each case was first run here on the shortest bench that shows i
    * - R13
      - The replica ratio of 5 gives 125 to 146 mV in a full loop.
      - serious
-     - The ratio comes from the unit's own curves at both temperature ends, with
-       short units.
+     - One replica unit at L = 0.15 um with a flat offset. The spread over the
+       corners came mostly from the OTA offset (see R14), and the design notes
+       record three attempts.
      - ``startup.amp_mv`` at slow_cold and fast_hot
    * - R14
      - An OTA output device in triode leaves 14 mV at the OTA input.
      - minor
-     - The OTA output stays in saturation over the control range.
+     - The OTA gain is only about 25 with this kit's short devices, so the
+       control stage steers around a copy of the OTA load. The loop then balances
+       with the OTA output at its mirror level, in saturation, at every corner.
      - ``startup.amp_mv`` at every corner, ``startup.ctl_margin_mv``
    * - W1
      - Leaving power-down with en already high skips the preset of standby.
      - serious
-     - The bias block holds standby for a wake time after pd falls.
+     - The bias block holds standby for a wake time after pd falls (1 pF charged
+       by one vbp unit, about 60 ns).
      - ``wake.settle_ns`` at every corner (project row ``wake_settle``)
    * - W2
      - The csrc main gate cannot be both a diode node of the bounded mirror and the
        loop's integrating node.
      - serious
-     - Cc and the preset sit on the OTA output, ahead of the bounded control stage,
-       and the csrc main gate is a fast mirror node.
+     - Cc (1 pF) and the preset sit on the OTA output, ahead of a differential
+       control stage whose tail is four iref units, and the csrc main gate is a
+       diode node with a pole above 100 MHz.
      - ``startup.settle_ns``, ``loopstep.overshoot_pct``
    * - W3
      - Overshoot read in the last 100 ns misses the first, largest peak of a poorly
