@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid size sim check signoff table clean
+.PHONY: all gmid size sim netlists check signoff table clean
 
 all: gmid size
 
@@ -14,10 +14,14 @@ build/gmid/tt_nmos.csv: design/gmid.py
 	$(PYTHON) design/gmid.py --out build/gmid
 
 size: gmid
-	$(PYTHON) design/size.py --tables build/gmid | tee build/size.txt
+	$(PYTHON) design/size.py --tables build/gmid > build/size.txt
+	cat build/size.txt
 
-sim:
-	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt
+sim: size
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 0
+
+netlists:
+	$(PYTHON) circuits/csrc_units.py
 
 check:
 	$(PYTHON) -m pytest -q tests

@@ -101,7 +101,7 @@ def noise(env, name, hold, output, frequency):
         "rsense_g coil_g sense_g 1 noisy=0", "cshort_g sense_g 0 10u",
         "rsense_d coil_d sense_d 1 noisy=0", "cshort_d sense_d 0 10u",
         ".control", "set num_threads=1", f"noise v({output}) vvdd lin 1 {frequency} {frequency}",
-        "setplot noise1", "let density = onoise_spectrum[0]", 'echo "density_v = $&density"', ".endc"])
+        "setplot noise1", "let density = onoise_spectrum", 'echo "density_v = $&density"', ".endc"])
     log = simulate(env, name, deck(env, name, body, noisy=0, enable=env["SIGNOFF_VDD"]))
     found = re.findall(r"density_v = (\S+)", log)
     if not found:

@@ -1,5 +1,5 @@
 * bias reference mirror, gating and preset
-.subckt bias vdd vss iref en pd vbp vbn vbnota vcasc vref vctl run
+.subckt bias vdd vss iref en pd vbp vbn vbnota vcasc vcascon vref vctl run
 
 * pd and en inverters
 xpdbn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -31,13 +31,13 @@ xloadref2 vref vref vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 * cascode gate
 * 25 kohm sets about 0.25 V across the csrc units, enough for 40 uA a unit at full-on
 xrcasc vdd casctop vss rppd w=0.5u l=48u b=0
-xdiodecasc cascgen cascgen casctop vdd sg13_lv_pmos w=4u l=0.13u
-xsinkcasc1 cascgen vbn vss vss sg13_lv_nmos w=4u l=1u
+xdiodecasc vcascon vcascon casctop vdd sg13_lv_pmos w=4u l=0.13u
+xsinkcasc1 vcascon vbn vss vss sg13_lv_nmos w=4u l=1u
 * 2 pF reservoir: the cascode gates take their charge from it at enable, so the current
 * steps on within a nanosecond and the step itself kicks the tank
-xcascres cascgen vss cap_cmim w=36.5u l=36.5u
-xpasscascn cascgen run vcasc vss sg13_lv_nmos w=2u l=0.13u
-xpasscascp cascgen runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
+xcascres vcascon vss cap_cmim w=36.5u l=36.5u
+xpasscascn vcascon run vcasc vss sg13_lv_nmos w=2u l=0.13u
+xpasscascp vcascon runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
 xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * preset of the control node

@@ -1,5 +1,5 @@
 * csrc sustaining current source
-.subckt csrc vdd vss coil_d vctl vref vbn vbp vcasc
+.subckt csrc vdd vss coil_d vctl vref vbn vbp vcasc vcascon
 
 * bounded control stage
 * four vbn units: 40 uA full-on, so 1.28 mA into the tank at N = 32
@@ -13,9 +13,12 @@ xcontrol mirror vctl tail vss sg13_lv_nmos w=10u l=0.5u
 xdump1 vdd vref tail vss sg13_lv_nmos w=10u l=0.5u
 xdump2 vdd vref tail vss sg13_lv_nmos w=10u l=0.5u
 
-* fast mirror diode
-* 6 um at 0.2 um: 1.8 uA/um at 11 uA, gate node pole above 100 MHz
-xdiode mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.2u
+* fast mirror input
+* 6 um at 0.2 um: 2 uA/um at 12 uA, gate node pole above 100 MHz
+* The input unit has its own cascode on the ungated bias, so it sees the drain voltage of the outputs.
+* Without it the ratio fell to 26 at slow_cold and the full-on current to 0.84 mA.
+xinput inputsource mirror vdd vdd sg13_lv_pmos w=6u l=0.2u
+xinputcascode mirror vcascon inputsource vdd sg13_lv_pmos w=4u l=0.13u
 
 * output units, N = 32
 * The cascode gate turns the output off in standby while the diode keeps its preset level.

@@ -210,7 +210,7 @@ def report(tables):
         cgg = sustain.at(static, "cgg_per_w") * M1_WIDTH_UM
         overlap = OVERLAP_F_PER_UM * M1_WIDTH_UM
         print(f"{corner}: detector M = {DETECTOR_RATIO:g} with {DETECTOR_OFFSET * 1e3:g} mV balances at amp_mv = {amp * 1e3:.1f}")
-        print(f"{corner}: M1 ic = {sustain.at(static, 'ic'):.2f}, gm_id = {gm_id:.1f} /V, vgs_static = {static:.3f} V, "
+        print(f"{corner}: M1 width_um = {M1_WIDTH_UM:g}, ic = {sustain.at(static, 'ic'):.2f}, gm_id = {gm_id:.1f} /V, vgs_static = {static:.3f} V, "
               f"gate_dc_running = {gate:.3f} V, drain_valley_mv = {valley * 1e3:.0f} (floor {2 * thermal_voltage(temp) * 1e3:.0f})")
         for label, spread in (("nominal", 0.0), ("wcs", CMIM_SPREAD)):
             scale = 1 + spread

@@ -32,6 +32,23 @@ Cause: the cascode gate follows a diode at 10 uA, while a unit at full-on runs a
 Fix: 25 kohm, so the units keep 0.19 V at full-on. The operating point at full-on
 then gave 1.25 mA in the sustaining device, inside the 1.2 to 1.5 mA window.
 
+Mirror ratio short at slow_cold
+-------------------------------
+
+Operating points with en high and no oscillation (the control node driven to the
+top of its range) gave a full-on current of 1.24 mA at typical and 1.23 mA at
+fast_hot, but 0.84 mA at slow_cold.
+
+Cause: the mirror input was a plain diode with 0.62 V across it, while the output
+units had 0.18 V under their cascodes, so at L = 0.2 um the ratio fell from 32 to
+about 26.
+
+Fix: the mirror input has its own cascode on the ungated cascode bias. The ratio at
+slow_cold is 32, and the full-on current is 1.48 mA at typical and 1.36 mA at
+fast_hot. At slow_cold this operating point still shows only 0.91 mA, because the
+detector sources sit within 50 mV of vdd with the gate node at the full-on V_GS,
+so the OTA is not driven to its top. That case is open for the corner stage.
+
 Sustaining current above the plan
 ---------------------------------
 

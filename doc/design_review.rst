@@ -94,8 +94,10 @@ that reading, so each case was first run here on the shortest bench that shows i
      - A PMOS current source set by its gate voltage alone runs away at fast_hot
        and latches the loop at 6 mA.
      - critical
-     - The control current is bounded by a copy of iref and mirrored into csrc, so
-       the full-on current is fixed by the reference.
+     - The control current is the tail of a differential stage made of four iref
+       units, mirrored 32 times through a cascoded input, so the full-on current
+       is fixed by the reference (1.48 mA at tt, 1.36 mA at fast_hot). At
+       slow_cold the full-on operating point stops at 0.91 mA, which is open.
      - project rows ``idd_every_corner`` and ``control_margin``
    * - R13
      - The replica ratio of 5 gives 125 to 146 mV in a full loop.
