@@ -80,6 +80,8 @@ def transient(env, name, hold=None):
     time, data = waveform.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", COLUMNS)
     start, stop = time[-1] - WINDOW, time[-1]
     edges = waveform.periods(time, data["coil_g"], start, stop)
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    starts, envelope = waveform.block_envelope(time, data["coil_g"], period, time[0], stop)
     steady = (time >= edges[0]) & (time <= edges[-1])
     mean = {key: waveform.mean_over(time[steady], values[steady]) for key, values in data.items()}
     return {
@@ -91,6 +93,8 @@ def transient(env, name, hold=None):
         "det": mean["vdet"] - mean["vrep"],
         "hold": mean["hold"],
         "vdd": vdd,
+        "starts": starts,
+        "envelope": envelope,
     }
 
 
@@ -117,6 +121,13 @@ def leeson_dbc(factor, temp, power, f0, q_loaded, offset=OFFSET):
 def fm_dbc(frequency_noise, offset=OFFSET):
     # Phase noise of a frequency-noise density in Hz^2/Hz
     return 10 * math.log10(frequency_noise / (2 * offset ** 2))
+
+
+def am_share(restoring, offset=OFFSET):
+    # The tank noise splits equally into AM and PM, but the amplitude is restored with the time
+    # constant of the held-current run, so AM at the offset is the PM density times this share.
+    product = (2 * math.pi * offset * restoring) ** 2
+    return product / (1 + product)
 
 
 def power_sum_db(terms):
@@ -159,8 +170,9 @@ def main():
     bias_fm = input_noise * (df_dib / (detector_gain * damp_dib)) ** 2
     bias_term = fm_dbc(bias_fm)
 
-    # Convert the tank's amplitude noise, taken equal to its phase noise, through df/dA
-    amplitude_noise = 2 * running["amp"] ** 2 * 10 ** (leeson / 10)
+    # Convert the tank's amplitude noise through df/dA
+    restoring = waveform.restoring_time(low["starts"], low["envelope"], low["amp"])
+    amplitude_noise = 2 * running["amp"] ** 2 * 10 ** (leeson / 10) * am_share(restoring)
     am_term = fm_dbc(df_damp ** 2 * amplitude_noise)
 
     total = power_sum_db((leeson, bias_term, am_term))
@@ -169,7 +181,7 @@ def main():
         "coil_power_uw": power * 1e6, "noise_factor": factor, "q_loaded": q_loaded,
         "df_dib_khz_ua": df_dib * 1e-3 * 1e-6, "df_damp_khz_mv": df_damp * 1e-3 * 1e-3,
         "damp_dib_mv_ua": damp_dib * 1e-3, "detector_gain": detector_gain, "ota_gm_us": ota_gm * 1e6,
-        "input_noise_nv": math.sqrt(input_noise) * 1e9,
+        "input_noise_nv": math.sqrt(input_noise) * 1e9, "restoring_ns": restoring * 1e9,
         "pn_leeson_dbc": leeson, "pn_bias_dbc": bias_term, "pn_am_dbc": am_term, "pn_1m_dbc": total,
     }
     for name, value in figures.items():

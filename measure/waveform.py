@@ -128,6 +128,25 @@ def settle_or_end(times, values, final, tolerance, since):
         return float(np.asarray(times)[-1] - since), False
 
 
+def restoring_time(times, values, final, upper=0.1, lower=0.01):
+    # Time constant of the last approach to final, from the error's fall between two shares of final
+    times, values = np.asarray(times), np.asarray(values)
+    error = np.abs(values - final) / abs(final)
+    above_upper = np.nonzero(error > upper)[0]
+    above_lower = np.nonzero(error > lower)[0]
+    if len(above_upper) == 0 or len(above_lower) == 0:
+        raise MeasureError("the values start inside the fitting band")
+    first, last = above_upper[-1] + 1, above_lower[-1]
+    if last >= len(times) - 1 or last <= first:
+        raise MeasureError("the values do not fall through the fitting band")
+    span = times[first:last + 1]
+    logs = np.log(np.maximum(error[first:last + 1], 1e-12))
+    slope = np.polyfit(span, logs, 1)[0]
+    if not slope < 0:
+        raise MeasureError("the error does not decay")
+    return float(-1 / slope)
+
+
 def overshoot(times, values, step, final):
     # Overshoot past the final value, as a share of the largest deviation after the step
     times, values = np.asarray(times), np.asarray(values)

@@ -37,3 +37,10 @@ def test_missing_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         pnoise.environment()
+
+
+def test_am_share_of_a_restored_amplitude():
+    # 2 pi x 1 MHz x 10 ns = 0.0628, so the share is 0.00393 (-24 dB)
+    assert pnoise.am_share(10e-9, 1e6) == pytest.approx(0.003933, rel=1e-3)
+    assert pnoise.am_share(20e-9, 1e6) == pytest.approx(4 * pnoise.am_share(10e-9, 1e6), rel=0.02)
+    assert pnoise.am_share(1.0, 1e6) == pytest.approx(1.0, rel=1e-6)

@@ -74,6 +74,23 @@ def test_settle_or_end_reports_the_record_length():
         waveform.settle_or_end(times, values, 1.0, 0.1, 20e-9)
 
 
+def test_restoring_time_of_known_exponential():
+    times = np.linspace(0, 200e-9, 2001)
+    for tau in (8e-9, 16e-9):
+        values = 0.1 * (1 - 0.5 * np.exp(-times / tau))
+        assert waveform.restoring_time(times, values, 0.1) == pytest.approx(tau, rel=0.02)
+    falling = 0.1 * (1 + 0.5 * np.exp(-times / 8e-9))
+    assert waveform.restoring_time(times, falling, 0.1) == pytest.approx(8e-9, rel=0.02)
+
+
+def test_restoring_time_needs_a_decay():
+    times = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(waveform.MeasureError):
+        waveform.restoring_time(times, 0.1 * (1 - 0.5 * np.exp(-times / 1e-6)), 0.1)
+    with pytest.raises(waveform.MeasureError):
+        waveform.restoring_time(times, np.full(2001, 0.1), 0.1)
+
+
 def test_settle_never():
     times = np.arange(0, 10) * 1e-9
     with pytest.raises(waveform.MeasureError):
