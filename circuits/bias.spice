@@ -36,20 +36,28 @@ xsinkcasc1 vcascon vbn vss vss sg13_lv_nmos w=4u l=1u
 * 2 pF reservoir: the cascode gates take their charge from it at enable, so the current
 * steps on within a nanosecond and the step itself kicks the tank
 xcascres vcascon vss cap_cmim w=36.5u l=36.5u
+* Park the reservoir at vss in power-down. Left high, it took 120 ns to fall through the 10 uA sink
+* after wake, so the current ramped on and the tank got no kick.
+xparkcasc vcascon pd vss vss sg13_lv_nmos w=1u l=0.13u
 xpasscascn vcascon run vcasc vss sg13_lv_nmos w=2u l=0.13u
 xpasscascp vcascon runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
 xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * preset of the control node
-* Replica of the control stage with 10 of 30 uA on the preset side, so the control node starts at vref,
-* where a third of the control tail flows, close to the running share
+* Replica of the control stage with 20 of 60 uA on the preset side, so the control node starts at vref,
+* where a third of the control tail flows, close to the running share. Twice the control stage's current
+* charges the 1.5 pF loop capacitor to the preset within about 50 ns of wake.
 xpretail1 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
 xpretail2 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
 xpretail3 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
+xpretail4 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
+xpretail5 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
+xpretail6 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
 xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
 xpredump1 vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
 xpredump2 vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
-xfeedpre vpre vbp vdd vdd sg13_lv_pmos w=10u l=1u
+xfeedpre1 vpre vbp vdd vdd sg13_lv_pmos w=10u l=1u
+xfeedpre2 vpre vbp vdd vdd sg13_lv_pmos w=10u l=1u
 xholdn vpre runb vctl vss sg13_lv_nmos w=2u l=0.13u
 xholdp vpre run vctl vdd sg13_lv_pmos w=4u l=0.13u
 
@@ -58,8 +66,10 @@ xotapass vbn run vbnota vss sg13_lv_nmos w=1u l=0.13u
 xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wake delay after power-down
-* 10 uA into 1 pF crosses the inverter near 55 ns after the bias is up.
-xcharge wake vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* 100 kohm into 1 pF crosses the inverter about 70 ns after pd falls. A vbp unit charged it in 5 ns,
+* because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled.
+xchargeswitch chargetop pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcharge chargetop wake vss rppd w=0.5u l=192u b=0
 xwakecap wake vss cap_cmim w=25.8u l=25.8u
 xwakereset wake pd vss vss sg13_lv_nmos w=1u l=0.13u
 xwakebn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -145,3 +145,99 @@ The plan expected a replica of 3.5 to 4 detector units. With the chosen unit
 units at 184 mV at typical, far above the window. The replica is one unit, and its
 whole offset is a 40 mV drop in rppd from the detector's own bias current. The
 sizing script shows the balance for 2, 3 and 4 units at each corner.
+
+Loop overshoot at typical
+-------------------------
+
+The first whole sign-off run read 20.2% overshoot after the step of tank loss at
+typical (limit 20%), 19.6% at fast_hot and 2.2% at slow_cold. Each attempt below
+is the loop-step testbench through ``signoff sim`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Overshoot at tt
+   * - 1
+     - OTA inputs 2 um by 4 um, Cc 1 pF
+     - 20.2%
+   * - 2
+     - OTA inputs 8 um by 4 um, Cc 1.5 pF
+     - 33.1%
+   * - 3
+     - OTA inputs 8 um by 4 um, Cc 3 pF
+     - 6.5%
+   * - 4
+     - as 2, with 31 kohm of rppd in series with Cc
+     - 79.9%
+   * - 5
+     - OTA inputs 4 um by 8 um, Cc 1.5 pF
+     - 12.1% (10.9% at fast_hot)
+
+Cause: the crossover sat close to the envelope pole of the tank, which moves with
+the running current. The series resistor of attempt 4 made the OTA a proportional
+stage near the envelope pole and rang harder.
+
+Fix: attempt 5. The wider input of attempts 2 and 3 raised the OTA tail at
+slow_cold and cut the control margin to 88 mV, while 4 um by 8 um keeps the area
+(for noise) at the gate voltage of the 2 um by 4 um pair.
+
+Slow wake at slow_cold
+----------------------
+
+The first whole sign-off run read 205 ns from pd falling to a settled amplitude at
+slow_cold (project row, limit 200 ns). The tank did not start until 160 ns,
+although the sustaining current was on from 60 ns.
+
+Cause: in power-down the cascode bias reservoir floated up towards vdd, and after
+wake its 10 uA sink took about 120 ns to pull 2 pF back to the bias. The cascodes
+therefore turned on slowly, and the current step that kicks the tank was lost.
+
+Fix: an NMOS parks the reservoir at vss in power-down, and the bias diode charges
+it up within a few nanoseconds after wake. The preset feed was doubled at the same
+time, because Cc grew to 1.5 pF. Wake at slow_cold then took 111 ns.
+
+With that fix, wake took 192 ns at tt and 279 ns at fast_hot. The sustaining
+current reached 2.3 mA 10 ns after pd fell, the amplitude overshot to 234 mV, and
+the current then fell below the critical value while the bias settled, so the
+tank stopped and started again.
+
+Cause: the wake delay was one vbp unit charging 1 pF. While the iref pin
+reconnects after power-down, vbp dips far below its level, the unit carries
+hundreds of microamperes, and the delay shrank to about 5 ns.
+
+Fix: the delay is 100 kohm of rppd into 1 pF from a switched supply, about 70 ns
+and independent of the bias start-up.
+
+Phase noise at fast_hot
+-----------------------
+
+The phase-noise estimate is -106.3 dBc/Hz at tt and -106.1 dBc/Hz at slow_cold, but
+-104.6 dBc/Hz at fast_hot, where the bias term (-107.0 dBc/Hz) leads. The loop's
+input noise there is about 94 nV/rtHz at 1 MHz, mostly from the OTA, and the
+frequency moves by 18 kHz/uA of sustaining current. Each attempt is the pnoise
+testbench through ``signoff sim`` at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - pn_1m_dbc at fast_hot
+   * - 1
+     - OTA inputs 2 um by 4 um (first whole sign-off run)
+     - -104.64
+   * - 2
+     - OTA inputs 8 um by 4 um, Cc 1.5 pF
+     - -105.78, but the control margin at slow_cold fell to 88 mV
+   * - 3
+     - OTA inputs 4 um by 8 um, Cc 1.5 pF
+     - -104.65
+
+Cause: the OTA's input noise is set by its PMOS mirror in weak inversion, whose
+noise is referred to the input by (gm_p/gm_n)^2, and not by the input area.
+Attempt 2 raised gm_n but also lifted the OTA tail at slow_cold. The row stays in
+``signoff/pending`` with its best figure from the design as built (-104.65 dBc/Hz).
+A mirror load in strong inversion needs a reference for the control stage that
+does not copy the load's gate voltage, and that is work for the corner stage.

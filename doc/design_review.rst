@@ -116,14 +116,14 @@ that reading, so each case was first run here on the shortest bench that shows i
    * - W1
      - Leaving power-down with en already high skips the preset of standby.
      - serious
-     - The bias block holds standby for a wake time after pd falls (1 pF charged
-       by one vbp unit, about 60 ns).
+     - The bias block holds standby for a wake time after pd falls (100 kohm of
+       rppd into 1 pF, about 70 ns), and en only acts after it.
      - ``wake.settle_ns`` at every corner (project row ``wake_settle``)
    * - W2
      - The csrc main gate cannot be both a diode node of the bounded mirror and the
        loop's integrating node.
      - serious
-     - Cc (1 pF) and the preset sit on the OTA output, ahead of a differential
+     - Cc (1.5 pF) and the preset sit on the OTA output, ahead of a differential
        control stage whose tail is four iref units, and the csrc main gate is a
        diode node with a pole above 100 MHz.
      - ``startup.settle_ns``, ``loopstep.overshoot_pct``
