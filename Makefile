@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid size sim netlists check signoff table clean
+.PHONY: all gmid size sim netlists check signoff table plots clean
 
 all: gmid size
 
@@ -31,6 +31,9 @@ signoff:
 
 table:
 	$(PYTHON) doc/results_table.py build/signoff/bucosc/spec/values.csv --date "$$(date -u +%F)"
+
+plots:
+	$(PYTHON) doc/plots.py --run build/signoff/bucosc/spec
 
 clean:
 	rm -rf build

@@ -142,7 +142,7 @@ Replica ratio below the planned range
 
 The plan expected a replica of 3.5 to 4 detector units. With the chosen unit
 (20 um by 0.15 um, 8 fingers, at 10 uA) the sizing script puts the balance of 4
-units at 184 mV at typical, far above the window. The replica is one unit, and its
+units at 174 mV at typical and 198 mV at fast_hot, far above the window. The replica is one unit, and its
 whole offset is a 40 mV drop in rppd from the detector's own bias current. The
 sizing script shows the balance for 2, 3 and 4 units at each corner.
 

@@ -29,7 +29,7 @@ that reading, so each case was first run here on the shortest bench that shows i
      - A very weak M1 is so wide that its C_gd takes the frequency under 0.85 GHz
        with cap_cmim at wcs.
      - serious
-     - M1 is 160 um at 0.13 um and runs near an inversion coefficient of 0.6, and
+     - M1 is 160 um at 0.13 um and runs near an inversion coefficient of 0.5, and
        its overlap is counted across the coil. The sizing script prints the node
        capacitances and 0.89 GHz with cap_cmim at wcs.
      - sizing report, ``startup.f_ghz`` at slow_cold
@@ -57,8 +57,8 @@ that reading, so each case was first run here on the shortest bench that shows i
        the ideal law puts the amplitude above 130 mV at 85 C.
      - serious
      - The sizing script prints the balance of 1 to 4 units at each corner from the
-       unit's own characteristic. With this unit 3.5 to 4 units would balance near
-       190 mV, so the replica is one unit with a flat 40 mV offset in rppd. The
+       unit's own characteristic. With this unit 3 to 4 units would balance at
+       160 to 200 mV, so the replica is one unit with a flat 40 mV offset in rppd. The
        plan's range of 3.5 to 4 is not held, for that reason.
      - sizing report, ``startup.amp_mv`` at slow_cold and fast_hot
    * - R7

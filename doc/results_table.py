@@ -27,6 +27,20 @@ def read_values(path):
     return rows
 
 
+def cells(entries):
+    # Give each corner its figure, and mismatch samples their range and count
+    plain, samples = [], {}
+    for where, value in entries:
+        corner, _, sample = where.partition(" sample ")
+        if sample:
+            samples.setdefault(corner, []).append(value)
+        else:
+            plain.append(f"{value:.4g} ({where})")
+    for corner, values in samples.items():
+        plain.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} mismatch samples at {corner})")
+    return ", ".join(plain)
+
+
 def table(rows, run, date):
     # Group every corner of one row on one line
     order, grouped = [], {}
@@ -35,11 +49,11 @@ def table(rows, run, date):
         if key not in grouped:
             order.append(key)
             grouped[key] = []
-        grouped[key].append(f"{float(row['value']):.4g} ({row['where']})")
+        grouped[key].append((row["where"], float(row["value"])))
     lines = [BEGIN, "",
              f"Generated from the values of `{run}` on {date}. Every figure is from ngspice on the netlist named in the last column.", "",
              "| Row | Figures by corner | Unit | Netlist |", "|---|---|---|---|"]
-    lines += [f"| {name} | {', '.join(grouped[(name, unit, netlist)])} | {unit} | {netlist} |" for name, unit, netlist in order]
+    lines += [f"| {name} | {cells(grouped[(name, unit, netlist)])} | {unit} | {netlist} |" for name, unit, netlist in order]
     return "\n".join(lines + ["", END])
 
 

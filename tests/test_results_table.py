@@ -21,6 +21,14 @@ def test_table_groups_corners(tmp_path):
     assert text.startswith(results_table.BEGIN)
 
 
+def test_samples_become_a_range(tmp_path):
+    text = "row,where,value,unit,netlist\n" + "".join(
+        f"duty,tt sample {n},{value},%,schematic\n" for n, value in ((1, 50.8), (2, 49.3), (3, 50.1)))
+    values = write(tmp_path / "values.csv", text)
+    table = results_table.table(results_table.read_values(values), "signoff run x", "2026-01-01")
+    assert "| duty | 49.3 to 50.8 (3 mismatch samples at tt) | % | schematic |" in table
+
+
 def test_missing_values(tmp_path):
     with pytest.raises(ValueError):
         results_table.read_values(tmp_path / "absent.csv")
