@@ -47,7 +47,15 @@ Fix: the mirror input has its own cascode on the ungated cascode bias. The ratio
 slow_cold is 32, and the full-on current is 1.48 mA at typical and 1.36 mA at
 fast_hot. At slow_cold this operating point still shows only 0.91 mA, because the
 detector sources sit within 50 mV of vdd with the gate node at the full-on V_GS,
-so the OTA is not driven to its top. That case is open for the corner stage.
+so the OTA is not driven to its top.
+
+A later scratch operating point on a copy of the fixture held the control node at
+vdd with a voltage source, en high, at each locked corner. M1 then carried 1.49 mA
+at tt, 1.31 mA at slow_cold and 1.41 mA at fast_hot, so the bound set by the four
+iref units and the ratio of 32 lies inside 1.2 to 1.5 mA at all three. The 0.91 mA
+at slow_cold is the loop's own resting point with no oscillation, not the bound;
+start-up at slow_cold settles in 36 ns in the sign-off run. The 1.49 mA at tt is
+close to the top of the window; more margin there is work for the corner stage.
 
 Sustaining current above the plan
 ---------------------------------

@@ -96,9 +96,12 @@ that reading, so each case was first run here on the shortest bench that shows i
      - critical
      - The control current is the tail of a differential stage made of four iref
        units, mirrored 32 times through a cascoded input, so the full-on current
-       is fixed by the reference (1.48 mA at tt, 1.36 mA at fast_hot). At
-       slow_cold the full-on operating point stops at 0.91 mA, which is open.
-     - project rows ``idd_every_corner`` and ``control_margin``
+       is fixed by the reference. With the control node held at vdd in a scratch
+       operating point, M1 carries 1.49 mA at tt, 1.31 mA at slow_cold and
+       1.41 mA at fast_hot. With no oscillation the loop itself rests at 0.91 mA
+       at slow_cold, since the detector nears vdd; start-up there is unaffected.
+     - project rows ``idd_every_corner`` and ``control_margin``; the full-on
+       figures are from a scratch run, not a sign-off row
    * - R13
      - The replica ratio of 5 gives 125 to 146 mV in a full loop.
      - serious
