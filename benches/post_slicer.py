@@ -39,11 +39,15 @@ def figures(path, clock_path, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=None)
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply of the run, by default $SIGNOFF_VDD")
     args = parser.parse_args()
+    if args.vdd is None:
+        parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    vdd = args.vdd
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(args.data) if args.data else folder / "slicer_in.dat"
     clock_path = path.with_name("slicer_clk.dat")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     print(f"post: reading {path} and {clock_path.name} for the slicer figures", flush=True)
     try:
         values = figures(path, clock_path, vdd)

@@ -68,11 +68,15 @@ def main():
     parser.add_argument("--wake", dest="mode", action="store_const", const="wake")
     parser.add_argument("--step", dest="mode", action="store_const", const="step")
     parser.add_argument("--data", default=None)
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply of the run, by default $SIGNOFF_VDD")
     args = parser.parse_args()
+    if args.vdd is None:
+        parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    vdd = args.vdd
     mode = args.mode or "startup"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(args.data) if args.data else folder / "oscillator.dat"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     print(f"post: reading {path} for the {mode} figures", flush=True)
     try:
         values = figures(path, mode, vdd)

@@ -10,10 +10,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from measure import waveform  # noqa: E402
-
-COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail", "ib"]
+from post_startup import COLUMNS  # noqa: E402
 PERIOD = 1.05e-9
 
 

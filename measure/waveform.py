@@ -104,28 +104,27 @@ def rising_edges(time, value, start, stop, threshold):
     return len(crossings(*window(time, value, start, stop), threshold, rising=True))
 
 
-def settle_time(times, values, final, tolerance, since):
-    # Time from since until the values stay within tolerance of final
+def settle_or_end(times, values, final, tolerance, since):
+    # Time from since until the values stay within tolerance of final, and whether they do;
+    # when they never settle, the time to the end of the record
     times, values = np.asarray(times), np.asarray(values)
     if len(times) == 0 or times[-1] <= since:
         raise MeasureError("no samples after the start of the settling window")
     outside = np.nonzero((np.abs(values - final) > tolerance) & (times >= since))[0]
     if len(outside) == 0:
-        return 0.0
+        return 0.0, True
     last = outside[-1]
     if last == len(times) - 1:
+        return float(times[-1] - since), False
+    return float(times[last + 1] - since), True
+
+
+def settle_time(times, values, final, tolerance, since):
+    # Time from since until the values stay within tolerance of final
+    settle, settled = settle_or_end(times, values, final, tolerance, since)
+    if not settled:
         raise MeasureError("the values never settle within the tolerance")
-    return float(times[last + 1] - since)
-
-
-def settle_or_end(times, values, final, tolerance, since):
-    # Settling time, or the time to the end of the record when the values never settle
-    try:
-        return settle_time(times, values, final, tolerance, since), True
-    except MeasureError as error:
-        if "never settle" not in str(error):
-            raise
-        return float(np.asarray(times)[-1] - since), False
+    return settle
 
 
 def restoring_time(times, values, final, upper=0.1, lower=0.01):
