@@ -1,16 +1,32 @@
 # bucosc build, simulation and tests
 
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid size sim netlists check signoff table plots clean
+.PHONY: all deps gmid size sim netlists check signoff table plots mismatch crossings clean
 
-all: gmid size
+all: deps gmid size layout
+
+# oscillator core GDS from the kit's PCells (KLayout's Python)
+.PHONY: layout
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/osc_core.py
+
+# Python packages of the scripts and tests
+# PIP_BREAK_SYSTEM_PACKAGES lets a Debian system Python take them too.
+deps: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 gmid: build/gmid/tt_nmos.csv
 
-build/gmid/tt_nmos.csv: design/gmid.py
+build/gmid/tt_nmos.csv: design/gmid.py | deps
 	$(PYTHON) design/gmid.py --out build/gmid
 
 size: gmid
@@ -23,7 +39,7 @@ sim: size
 netlists:
 	$(PYTHON) circuits/csrc_units.py
 
-check:
+check: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -32,8 +48,29 @@ signoff:
 table:
 	$(PYTHON) doc/results_table.py build/signoff/bucosc/spec/values.csv --date "$$(date -u +%F)"
 
-plots:
+plots: deps
 	$(PYTHON) doc/plots.py --run build/signoff/bucosc/spec
+
+# LU.b and wide-metal spacing on the drawn core
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/osc_core.gds --top osc_core
+
+# Long records outside CI, written into doc/design_notes.rst by hand
+JOBS ?= 4
+CROSSINGS := ff_1v08_hot,ss_1v08_hot,ff_1v32_cold,tt_1v08_cold,tt_1v32_cold,tt_1v08_hot,tt_1v32_hot,ff_wcs,ss_bcs
+
+mismatch: size
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 50 -j $(JOBS) --out build/mismatch/tt | tee build/mismatch_tt.log
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner slow_cold --samples 20 -j $(JOBS) --out build/mismatch/slow_cold | tee build/mismatch_slow_cold.log
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner fast_hot --samples 20 -j $(JOBS) --out build/mismatch/fast_hot | tee build/mismatch_fast_hot.log
+
+crossings: size
+	$(SIGNOFF) sim design/crossings.toml startup slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
+
+.PHONY: pncheck
+pncheck:
+	$(PYTHON) benches/pncheck.py --out build/pncheck | tee build/pncheck.log
 
 clean:
 	rm -rf build

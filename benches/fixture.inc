@@ -22,9 +22,13 @@ lcoil coil_g coil_mid 17.26n
 rcoil coil_mid coil_d {rcoil}
 .param rcoil=10.8
 
-* Reference sink with its own output resistance and capacitance
-iiref iref 0 10u
-rsink iref 0 1meg
+* Reference sink, an NMOS mirror on its own supply with its output capacitance
+* A mirror, unlike an ideal source, lets go of the pin in power-down instead of pulling it below vss.
+vsink sink_supply 0 {vdd}
+isinkref sink_supply sink_gate {iref}
+.param iref=10u
+xsinkdiode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u
+xsink iref sink_gate 0 0 sg13_lv_nmos w=4u l=1u
 csink iref 0 1p
 
 * Control pins through their drivers' series resistance
@@ -33,7 +37,8 @@ rpd pd_source pd 1k
 
 xdut vdd 0 coil_g coil_d iref en pd clk bucosc
 
-* Divider load, one flop as a divide-by-two
-xdivider divq divqn clk divqn vdd vdd 0 sg13g2_dfrbp_1
+* Divider load, one flop as a divide-by-two on its own supply, so i(vvdd) is the IP's own current
+vdivider vdd_divider 0 {vdd}
+xdivider divq divqn clk divqn vdd_divider vdd_divider 0 sg13g2_dfrbp_1
 
 .save v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota.tail) @n.xdut.xcore.xsustain.xm1.nsg13_lv_nmos[ids]

@@ -20,23 +20,26 @@ COIL_H = 17.26e-9
 COIL_OHM = 10.8
 STEP_V = 0.01
 WINDOW = 100e-9
-PROBES = ("v(coil_g) v(coil_d) i(vvdd) v(xdut.vctl) v(xdut.xcore.vdet) v(xdut.xcore.vrep) i(lcoil) i(vhold) "
-          "@n.xdut.xcore.xsustain.xm1.nsg13_lv_nmos[ids]")
-COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold", "ib"]
+PROBES = "v(coil_g) v(coil_d) i(vvdd) v(xdut.vctl) v(xdut.xcore.vdet) v(xdut.xcore.vrep) i(lcoil) i(vhold)"
+COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold"]
+INJECTIONS = (("gate", "0 coil_g"), ("drain", "0 coil_d"), ("across", "coil_d coil_g"))
 
 FIXTURE = """.param vdd={vdd}
 vvdd vdd 0 {{vdd}} ac 1
 lcoil coil_g coil_mid {coil_h}
 rcoil coil_mid coil_d {coil_ohm} noisy={noisy}
-iiref iref 0 10u
-rsink iref 0 1meg
+vsink sink_supply 0 {{vdd}}
+isinkref sink_supply sink_gate 10u
+xsinkdiode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u
+xsink iref sink_gate 0 0 sg13_lv_nmos w=4u l=1u
 csink iref 0 1p
 ven en_source 0 {enable}
 ren en_source en 1k
 vpd pd_source 0 0
 rpd pd_source pd 1k
 xdut vdd 0 coil_g coil_d iref en pd clk bucosc
-xdivider divq divqn clk divqn vdd vdd 0 sg13g2_dfrbp_1
+vdivider vdd_divider 0 {{vdd}}
+xdivider divq divqn clk divqn vdd_divider vdd_divider 0 sg13g2_dfrbp_1
 """
 
 
@@ -53,8 +56,12 @@ def deck(env, title, body, noisy=1, enable=None):
     stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     fixture = FIXTURE.format(vdd=vdd, coil_h=COIL_H, coil_ohm=COIL_OHM, noisy=noisy,
                              enable=enable or f"pulse(0 {vdd} 20n 1n 1n 1 2)")
+    # Take the drawn core from the netlist where it is there, else its schematic
+    levels = ["bucosc"]
+    if not re.search(r"^\.subckt\s+osc_core\b", Path(env["SIGNOFF_NETLIST"]).read_text(), re.I | re.M):
+        levels.insert(0, "osc_core")
     return "\n".join([f"* {title}", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
-                      f'.include "{ROOT}/circuits/osc_core.spice"', f'.include "{ROOT}/circuits/bucosc.spice"',
+                      *(f'.include "{ROOT}/circuits/{level}.spice"' for level in levels),
                       f'.include "{stdcell}"', ".options method=gear reltol=1e-4", fixture, body, ".end", ""])
 
 
@@ -88,7 +95,7 @@ def transient(env, name, hold=None):
         "f": (len(edges) - 1) / (edges[-1] - edges[0]),
         "amp": waveform.amplitude(time, data["coil_g"], start, stop),
         "coil_amp": waveform.amplitude(time, data["coil"], start, stop),
-        "ib": mean["ib"],
+        "idd": -mean["supply"],
         "vctl": mean["vctl"],
         "det": mean["vdet"] - mean["vrep"],
         "hold": mean["hold"],
@@ -111,6 +118,83 @@ def noise(env, name, hold, output, frequency):
     if not found:
         raise SystemExit(f"pnoise: {name} printed no noise density")
     return float(found[-1])
+
+
+def injection_lines(frequency, quiet=()):
+    # Inject a unit current at each tank node in turn, then across the coil, and print the coil's
+    # current and the gate voltage as real and imaginary parts
+    lines = [f"iinject_{name} {nodes} dc 0 ac 0" for name, nodes in INJECTIONS]
+    lines += [".control", "set num_threads=1"] + [f"alter {source} acmag=0" for source in quiet]
+    previous = None
+    for name, _ in INJECTIONS:
+        if previous:
+            lines.append(f"alter iinject_{previous} acmag=0")
+        lines += [f"alter iinject_{name} acmag=1", f"ac lin 1 {frequency} {frequency}",
+                  "let coil_re = real(i(lcoil))", "let coil_im = imag(i(lcoil))",
+                  "let gate_re = real(v(coil_g))", "let gate_im = imag(v(coil_g))",
+                  f'echo "response_{name} = $&coil_re $&coil_im $&gate_re $&gate_im"']
+        previous = name
+    return lines + [".endc"]
+
+
+def responses(log):
+    # Read the coil current and the gate voltage of each injection from an ngspice log
+    found = {}
+    for name, _ in INJECTIONS:
+        printed = re.findall(rf"^response_{name} = (.*)$", log, re.M)
+        if not printed:
+            raise SystemExit(f"pnoise: the AC run printed no response to the {name} injection")
+        try:
+            values = [float(value) for value in printed[-1].split()]
+        except ValueError:
+            raise SystemExit(f"pnoise: the {name} response reads '{printed[-1].strip()}'") from None
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+            raise SystemExit(f"pnoise: the {name} response reads '{printed[-1].strip()}'")
+        coil, gate = complex(values[0], values[1]), complex(values[2], values[3])
+        if abs(coil) == 0:
+            raise SystemExit(f"pnoise: no coil current from the {name} injection")
+        found[name] = (coil, gate)
+    return found
+
+
+def running_step(found):
+    # The held circuit's gm from coil_g into coil_d is the small-signal one at its operating point.
+    # While running, the tank sees the large-signal gm, which just makes up the loss, so lower gm by
+    # the step that puts the held circuit's mode on the edge of oscillation at the carrier.
+    return (1 / found["drain"][1]).real
+
+
+def running_transfers(found, step):
+    # Add step times v(coil_g) into coil_d by superposition of the drain injection
+    coil_drain, loop = found["drain"]
+    return {name: coil + step * coil_drain * gate / (1 - step * loop) for name, (coil, gate) in found.items()}
+
+
+def node_weight(node, across):
+    # Share of a node's noise power that reaches the coil's mode, against the same current across the coil
+    if not (math.isfinite(abs(node)) and math.isfinite(abs(across)) and abs(across) > 0):
+        raise SystemExit(f"pnoise: no weight from transfers {node} and {across}")
+    return abs(node / across) ** 2
+
+
+def node_weights(found, step=0.0):
+    transfers = running_transfers(found, step)
+    return node_weight(transfers["gate"], transfers["across"]), node_weight(transfers["drain"], transfers["across"])
+
+
+def weights(env, name, hold, frequency):
+    # Take the node weights from an AC run of the held circuit at the carrier
+    body = "\n".join([f"vhold hold_node 0 {hold}", "rsense_c xdut.vctl hold_node 1 noisy=0",
+                      *injection_lines(frequency, quiet=("vvdd",))])
+    log = simulate(env, name, deck(env, name, body, noisy=0, enable=env["SIGNOFF_VDD"]))
+    found = responses(log)
+    step = running_step(found)
+    return (*node_weights(found, step), step)
+
+
+def excess_factor(currents, shares, coil_current):
+    # Add the node noise currents, each weighted by its share, against the coil's own noise current
+    return sum(share * current for current, share in zip(currents, shares)) / coil_current
 
 
 def leeson_dbc(factor, temp, power, f0, q_loaded, offset=OFFSET):
@@ -142,7 +226,8 @@ def main():
     running = transient(env, "running")
     low = transient(env, "held_low", running["vctl"] - STEP_V)
     high = transient(env, "held_high", running["vctl"] + STEP_V)
-    delta_ib = high["ib"] - low["ib"]
+    # The supply current stands in for M1's, which the drawn core has no probe for
+    delta_ib = high["idd"] - low["idd"]
     delta_amp = high["amp"] - low["amp"]
     if abs(delta_ib) < 1e-7 or abs(delta_amp) < 1e-5:
         raise SystemExit("pnoise: the held control step moved neither the current nor the amplitude")
@@ -158,7 +243,8 @@ def main():
     drain = noise(env, "noise_drain", running["vctl"], "coil_d,sense_d", f0) ** 2
     coil_conductance = COIL_OHM / (2 * math.pi * f0 * COIL_H) ** 2
     coil_current = 4 * BOLTZMANN * temp * coil_conductance
-    factor = 1 + (gate + drain) / coil_current
+    weight_g, weight_d, gm_step = weights(env, "weights", running["vctl"], f0)
+    factor = 1 + excess_factor((gate, drain), (weight_g, weight_d), coil_current)
     q_loaded = 2 * math.pi * f0 * COIL_H / COIL_OHM
     power = running["coil_amp"] ** 2 * COIL_OHM / 2
     leeson = leeson_dbc(factor, temp, power, f0, q_loaded)
@@ -177,10 +263,11 @@ def main():
 
     total = power_sum_db((leeson, bias_term, am_term))
     figures = {
-        "f0_ghz": f0 / 1e9, "amp_mv": running["amp"] * 1e3, "ib_ua": running["ib"] * 1e6,
-        "coil_power_uw": power * 1e6, "noise_factor": factor, "q_loaded": q_loaded,
-        "df_dib_khz_ua": df_dib * 1e-3 * 1e-6, "df_damp_khz_mv": df_damp * 1e-3 * 1e-3,
-        "damp_dib_mv_ua": damp_dib * 1e-3, "detector_gain": detector_gain, "ota_gm_us": ota_gm * 1e6,
+        "f0_ghz": f0 / 1e9, "amp_mv": running["amp"] * 1e3, "idd_ua": running["idd"] * 1e6,
+        "coil_power_uw": power * 1e6, "gm_step_ms": gm_step * 1e3, "weight_g": weight_g, "weight_d": weight_d,
+        "noise_factor": factor, "q_loaded": q_loaded,
+        "df_didd_khz_ua": df_dib * 1e-3 * 1e-6, "df_damp_khz_mv": df_damp * 1e-3 * 1e-3,
+        "damp_didd_mv_ua": damp_dib * 1e-3, "detector_gain": detector_gain, "ota_gm_us": ota_gm * 1e6,
         "input_noise_nv": math.sqrt(input_noise) * 1e9, "restoring_ns": restoring * 1e9,
         "pn_leeson_dbc": leeson, "pn_bias_dbc": bias_term, "pn_am_dbc": am_term, "pn_1m_dbc": total,
     }

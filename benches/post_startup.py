@@ -13,6 +13,7 @@ from measure import waveform  # noqa: E402
 
 COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail", "ib"]
 WINDOW = 100e-9
+IDLE = (10e-9, 19e-9)
 
 # Event times, as the decks set them
 EVENTS = {
@@ -42,13 +43,19 @@ def figures(path, mode, vdd):
         "f_ghz": frequency / 1e9,
         "amp_mv": final * 1e3,
         "idd_ma": supply * 1e3,
+        "ib_ua": sustain * 1e6,
         "duty_pct": waveform.duty(time, data["clk"], start, stop, vdd / 2),
         "div_cycles": waveform.rising_edges(time, data["divq"], start, stop, vdd / 2),
-        "ib_ua": sustain * 1e6,
         "vds_min_mv": waveform.window(time, data["coil_d"], start, stop)[1].min() * 1e3,
         "vctl_mv": control * 1e3,
         "ctl_margin_mv": min(control - tail, vdd - control) * 1e3,
     }
+
+    # Take the idle current before the release: standby in startup, power-down in wake
+    idle = {"startup": "idd_standby_ua", "wake": "idd_off_ua"}.get(mode)
+    if idle:
+        part_time, part_supply = waveform.window(time, data["supply"], *IDLE)
+        out[idle] = abs(waveform.mean_over(part_time, part_supply)) * 1e6
 
     # Follow the envelope from the release
     starts, envelope = waveform.block_envelope(time, data["coil_g"], 1 / frequency, time[0], stop)

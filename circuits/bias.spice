@@ -25,12 +25,17 @@ xparkn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 * Copy the OTA load at its own current density, so the loop balances with the OTA output at its mirror
 * level. The OTA gain is only about 25, and any other level leaves a corner-dependent input offset.
 xsinkref vref vbn vss vss sg13_lv_nmos w=4u l=1u
-xloadref1 vref vref vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-xloadref2 vref vref vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xloadref1 vref vref sourceref1 vdd sg13_lv_pmos w=24u l=1u ng=4
+xloadref2 vref vref sourceref2 vdd sg13_lv_pmos w=24u l=1u ng=4
+xdegenref1 vdd sourceref1 vss rppd w=0.5u l=77u b=0
+xdegenref2 vdd sourceref2 vss rppd w=0.5u l=77u b=0
 
 * cascode gate
 * 25 kohm sets about 0.25 V across the csrc units, enough for 40 uA a unit at full-on
-xrcasc vdd casctop vss rppd w=0.5u l=48u b=0
+* Open the resistor's top in power-down, where the reservoir is parked at vss. Left on, it drew
+* 24 uA through the cascode diode into the park switch.
+xcascswitch cascsupply pd vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrcasc cascsupply casctop vss rppd w=0.5u l=48u b=0
 xdiodecasc vcascon vcascon casctop vdd sg13_lv_pmos w=4u l=0.13u
 xsinkcasc1 vcascon vbn vss vss sg13_lv_nmos w=4u l=1u
 * 2 pF reservoir: the cascode gates take their charge from it at enable, so the current
@@ -44,22 +49,30 @@ xpasscascp vcascon runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
 xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * preset of the control node
-* Replica of the control stage with 20 of 60 uA on the preset side, so the control node starts at vref,
-* where a third of the control tail flows, close to the running share. Twice the control stage's current
-* charges the 1.5 pF loop capacitor to the preset within about 50 ns of wake.
-xpretail1 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
-xpretail2 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
-xpretail3 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
-xpretail4 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
-xpretail5 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
-xpretail6 pretail vbn vss vss sg13_lv_nmos w=4u l=1u
+* Replica of the control stage whose dump side is 24 control units, half fed, so the control node
+* starts about n U_T ln 24 above vref, where the control stage passes 92% of its tail. A Q 6 coil needs
+* 1.1 mA before it grows, and the OTA raises the control node only at gm times the detector offset,
+* while it pulls it down at its whole tail once the amplitude is high.
+xpretail1 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
+xpretail2 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
+xpretail3 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
+xpretail4 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
 xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
-xpredump1 vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
-xpredump2 vdd vref pretail vss sg13_lv_nmos w=10u l=0.5u
-xfeedpre1 vpre vbp vdd vdd sg13_lv_pmos w=10u l=1u
-xfeedpre2 vpre vbp vdd vdd sg13_lv_pmos w=10u l=1u
+xpredump vdd vref pretail vss sg13_lv_nmos w=240u l=0.5u ng=24
+xfeedpre1 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
+xfeedpre2 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
 xholdn vpre runb vctl vss sg13_lv_nmos w=2u l=0.13u
 xholdp vpre run vctl vdd sg13_lv_pmos w=4u l=0.13u
+
+* turn the preset off in run
+xpresetpassn vbn runb vbnpre vss sg13_lv_nmos w=1u l=0.13u
+xpresetoffn vbnpre run vss vss sg13_lv_nmos w=1u l=0.13u
+xpresetpassp vbp run vbppre vdd sg13_lv_pmos w=2u l=0.13u
+xpresetoffp vbppre runb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* park the loop capacitor at vdd in power-down
+* After wake the replica diode pulls it down to the preset with 20 uA, within about 40 ns.
+xparkctl vctl pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OTA tail gate, off outside run so the preset is not loaded
 xotapass vbn run vbnota vss sg13_lv_nmos w=1u l=0.13u

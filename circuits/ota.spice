@@ -6,15 +6,19 @@
 xtail tail vbn vss vss sg13_lv_nmos w=4u l=1u
 
 * input pair
-* 4 um by 8 um: the higher V_GS keeps the tail low, so the output stays in saturation down to about
-* 0.45 V with the detector near 0.95 V at slow_cold
-xinputp mirror inp tail vss sg13_lv_nmos w=4u l=8u
-xinputm out inm tail vss sg13_lv_nmos w=4u l=8u
+* 4 um by 8 um in strong inversion: its wide linear range lets the tail slew the loop capacitor
+* at 6.7 V/us when the amplitude is far above the set point. Two fingers each, drawn common-centroid.
+xinputp mirror inp tail vss sg13_lv_nmos w=4u l=8u ng=2
+xinputm out inm tail vss sg13_lv_nmos w=4u l=8u ng=2
 
 * mirror load
 * weak inversion keeps the mirror node high enough for the input drains at slow_cold
-xloadp mirror mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-xloadm out mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xloadp mirror mirror sourcep vdd sg13_lv_pmos w=24u l=1u ng=4
+xloadm out mirror sourcem vdd sg13_lv_pmos w=24u l=1u ng=4
+* 40 kohm of degeneration, 0.2 V at 5 uA. The load then adds 4kT/R of noise current instead of
+* the 2qI of a bare mirror in weak inversion, which led the loop's input noise.
+xdegenp vdd sourcep vss rppd w=0.5u l=77u b=0
+xdegenm vdd sourcem vss rppd w=0.5u l=77u b=0
 
 * loop capacitor
 * 1.5 pF: 12% overshoot after a step of tank loss at tt

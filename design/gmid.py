@@ -20,7 +20,7 @@ DEVICES = {
     "pmos": ("sg13_lv_pmos", "p", 0.4),
     "pmos_follower": ("sg13_lv_pmos", "p", 0.8),
 }
-LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0)
+LENGTHS_UM = (0.13, 0.15, 0.2, 0.3, 0.5, 1.0)
 WIDTH_UM = 10.0
 ISPEC_PER_SQUARE = {"n": 708e-9, "p": 245e-9}
 FIELDS = ("ids", "gm", "gds", "cgg", "vth")

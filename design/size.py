@@ -18,20 +18,18 @@ C1 = C2 = C3 = 1e-12
 N_SLOPE = 1.3
 X_TARGET = 3.0
 
-# Chosen sizes (must match circuits/)
-M1_WIDTH_UM = 160.0
-M1_LENGTH_UM = 0.13
+# Sizes read from the netlists in circuits/, their one source
+CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
 IB_NOMINAL = 410e-6
-DETECTOR_LENGTH_UM = 0.13
-DETECTOR_WIDTH_UM = 20.0
 DETECTOR_BIAS = 10e-6
-DETECTOR_RATIO = 1.0
-DETECTOR_OFFSET = 40e-3
+RPPD_OHM_PER_SQUARE = 260.0
 RATIOS_SHOWN = (1.0, 2.0, 3.0, 4.0)
 
-# Share of the gate swing that acts on the detector at 1 GHz, fitted to the 101 mV
-# of the start-up run at typical
-DETECTOR_COUPLING = 0.95
+# Share of the gate swing that acts on the detector at 1 GHz. Fitted: it makes the balance of the
+# replica equal the 105.4 mV of the schematic start-up run at tt
+# (signoff sim signoff/bucosc.toml startup --corner tt, on the AC-coupled detector with M = 1.5 and
+# the 14 mV flat offset).
+FITTED_DETECTOR_COUPLING = 0.80
 DRAIN_TO_GATE = 1.35
 OVERLAP_F_PER_UM = 0.65e-15
 CMIM_SPREAD = 0.10
@@ -42,6 +40,51 @@ EXTRA_DRAIN = 100e-15
 EXTRA_ACROSS = 10e-15
 
 CORNER_TEMPS = {"tt": 27.0, "slow_cold": -20.0, "fast_hot": 85.0}
+
+
+def device_line(path, name):
+    # Read one instance's nodes and parameters from a subcircuit file
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == name:
+            params = dict(field.split("=", 1) for field in fields if "=" in field)
+            return fields, params
+    raise ValueError(f"{path} has no instance {name}")
+
+
+def microns(value):
+    if not value.endswith("u"):
+        raise ValueError(f"size {value!r} is not in um")
+    return float(value[:-1])
+
+
+def count(text, prefix):
+    return sum(1 for line in text.splitlines() if line.startswith(prefix))
+
+
+def netlist_sizes(folder=CIRCUITS):
+    # Take M1, the detector unit, the replica's density ratio and the flat offset from the netlists
+    _, m1 = device_line(folder / "sustain.spice", "xm1")
+    _, detector = device_line(folder / "pkdet.spice", "xdetector")
+    _, offset = device_line(folder / "pkdet.spice", "xoffset")
+    text = (folder / "pkdet.spice").read_text().lower()
+    units = {prefix: count(text, prefix) for prefix in ("xdetector", "xsourcedet", "xreplica", "xsourcerep")}
+    if not all(units.values()):
+        raise ValueError(f"{folder / 'pkdet.spice'} lacks a detector, replica or bias unit: {units}")
+    density = (units["xreplica"] / units["xsourcerep"]) / (units["xdetector"] / units["xsourcedet"])
+    return {"m1_width_um": microns(m1["w"]), "m1_length_um": microns(m1["l"]),
+            "detector_width_um": microns(detector["w"]), "detector_length_um": microns(detector["l"]),
+            "detector_ratio": density,
+            "offset_v": DETECTOR_BIAS * RPPD_OHM_PER_SQUARE * microns(offset["l"]) / microns(offset["w"])}
+
+
+SIZES = netlist_sizes()
+M1_WIDTH_UM = SIZES["m1_width_um"]
+M1_LENGTH_UM = SIZES["m1_length_um"]
+DETECTOR_WIDTH_UM = SIZES["detector_width_um"]
+DETECTOR_LENGTH_UM = SIZES["detector_length_um"]
+DETECTOR_RATIO = SIZES["detector_ratio"]
+DETECTOR_OFFSET = SIZES["offset_v"]
 
 
 def bessel_i(order, x, terms=60):
@@ -158,7 +201,7 @@ class Table:
 
 
 def detector_amplitude(table, ratio=DETECTOR_RATIO, bias=DETECTOR_BIAS, width_um=DETECTOR_WIDTH_UM,
-                       coupling=DETECTOR_COUPLING, offset=DETECTOR_OFFSET):
+                       coupling=FITTED_DETECTOR_COUPLING, offset=DETECTOR_OFFSET):
     # Find the gate amplitude at which the detector carries its bias at the replica's level less the offset
     quiet = table.vgs_for(bias / ratio / width_um) - offset
     target = bias / width_um
@@ -209,7 +252,7 @@ def report(tables):
         gm_id = sustain.at(static, "gm_id")
         cgg = sustain.at(static, "cgg_per_w") * M1_WIDTH_UM
         overlap = OVERLAP_F_PER_UM * M1_WIDTH_UM
-        print(f"{corner}: detector M = {DETECTOR_RATIO:g} with {DETECTOR_OFFSET * 1e3:g} mV balances at amp_mv = {amp * 1e3:.1f}")
+        print(f"{corner}: detector M = {DETECTOR_RATIO:g} with {DETECTOR_OFFSET * 1e3:.1f} mV balances at amp_mv = {amp * 1e3:.1f}")
         print(f"{corner}: M1 width_um = {M1_WIDTH_UM:g}, ic = {sustain.at(static, 'ic'):.2f}, gm_id = {gm_id:.1f} /V, vgs_static = {static:.3f} V, "
               f"gate_dc_running = {gate:.3f} V, drain_valley_mv = {valley * 1e3:.0f} (floor {2 * thermal_voltage(temp) * 1e3:.0f})")
         for label, spread in (("nominal", 0.0), ("wcs", CMIM_SPREAD)):

@@ -249,3 +249,208 @@ Attempt 2 raised gm_n but also lifted the OTA tail at slow_cold. The row stays i
 ``signoff/pending`` with its best figure from the design as built (-104.65 dBc/Hz).
 A mirror load in strong inversion needs a reference for the control stage that
 does not copy the load's gate voltage, and that is work for the corner stage.
+
+Detector headroom with a Q 6 coil
+---------------------------------
+
+With a Q 6 coil (17.26 ohm) at slow_cold the first circuit never started. The
+detector and replica gates sat on the gate DC, which rises by about 0.1 V with the
+current a Q 6 coil needs, so their 10 uA units went into triode and the offset
+collapsed.
+
+Fix: both gates sit on one fixed bias, 10 uA into 21 kohm of rppd with 1 pF to
+vss. The detector's gate takes coil_g through 216 fF and its DC through 10 kohm
+from the bias. The resistor is low on purpose, because its noise reaches the
+detector gate unattenuated at 1 MHz. A first cut with 110 kohm would have added
+about 44 nV/rtHz to the loop's input.
+
+The offset then had to come from a ratio of units, because an IR drop of an iref
+copy follows iref. Each attempt is the start-up benches through ``signoff sim`` at
+the three locked corners (``startup``, ``startup_q6``, ``startup_q15``),
+schematic, with the estimated wire loads of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Offset
+     - Amplitude range over corners and coils
+   * - 1
+     - replica of 3 units at one unit's current (n U_T ln 3)
+     - 123.8 mV at tt with Q 10 alone, far above the window's centre
+   * - 2
+     - replica of 2 units (n U_T ln 2)
+     - 67.6 mV (Q 6, slow_cold) to 119.9 mV (Q 15, fast_hot)
+   * - 3
+     - replica density ratio 1.5 and 11 mV of rppd from the detector's own current
+     - 71.2 mV (Q 6, slow_cold) to 117.5 mV (Q 15, fast_hot)
+   * - 4
+     - ratio 1.5 and 14 mV of rppd
+     - 75.4 mV (Q 6, slow_cold) to 123.8 mV (Q 15, fast_hot)
+
+Cause: an offset of n U_T ln M is proportional to absolute temperature, and the
+amplitude followed it from -20 to 85 C. Attempt 4 is kept. Its iref dependence is
+the flat part only: 96.8 mV at 8 uA and 113.8 mV at 12 uA at tt.
+
+Slow start with a Q 6 coil
+--------------------------
+
+Once it started, the Q 6 oscillator still settled after 363 ns at tt and had not
+settled at 480 ns at slow_cold. It grows only once M1 carries about 1.1 mA, and
+the loop raised the control node at 0.4 V/us.
+
+Cause: with no amplitude the OTA input sees only the offset, about 24 mV, so it
+drives gm times 24 mV, about 2 uA, into the loop capacitor.
+
+Attempts: a preset of the control node at vdd settled Q 6 in 124 to 130 ns, but
+the Q 10 start then took 283 to 374 ns, because the control stage is fully steered
+for the first 0.5 V of the pull-down. The kept fix presets the control node from a
+replica of the control stage whose dump side is 24 units, so it starts about
+n U_T ln 24 above vref, where the control stage passes 92 % of its tail. Every
+start then settled within 170 ns. The replica is off in run.
+
+Loop noise and the OTA
+----------------------
+
+With the weighted node noise (R17), the Leeson term at fast_hot is near -115
+dBc/Hz, and the loop's input noise leads. In the first circuit 94 nV/rtHz came
+mostly from the OTA's weak-inversion mirror load (2qI in each device, referred to
+the input by the square of gm_load/gm_in) and from the replica filter resistors.
+
+A first attempt used a 16 um by 2 um input pair near weak inversion with 4.7 pF, so
+that the loop kept its gm/C. It halved the OTA's input noise, but the zero-amplitude
+drive of the loop (gm times the offset, over C) fell with the smaller offset, and
+the slew at full tail fell to 2.1 V/us, which slowed every start. The kept design
+returns to the 4 um by 8 um pair and 1.5 pF, and degenerates the mirror load with
+40 kohm of rppd, so each load device adds about 4kT/R instead of 2qI. vref copies
+the degenerated load. The loop's input noise at fast_hot fell from 94 to
+60 nV/rtHz (``signoff sim signoff/bucosc.toml pnoise``, schematic), about a
+quarter of it counted twice because the OTA run also carries the detector's noise.
+
+Power-down current
+------------------
+
+The first power-down figure from the wake bench was 33.4 uA at tt against the
+1 uA row.
+
+Causes: the cascode bias resistor kept 24 uA flowing through its diode into the
+park switch of the reservoir, and the bench's ideal iref source pulled the released
+pin below vss until the pin switch conducted 9.6 uA from vdd.
+
+Fix: a PMOS opens the resistor's top in power-down, and every bench sinks iref
+through an NMOS mirror, as a real reference would. The power-down current is then
+0.02 uA at tt.
+
+Phase-noise weights of the tank nodes
+-------------------------------------
+
+The Leeson term of the phase-noise estimate used to add the short-circuit noise
+currents of coil_g and coil_d at full weight, as if both flowed across the coil.
+The pnoise testbench now weights each node by its share of the coil's mode. An AC
+run of the held circuit at the carrier injects a unit current at coil_g, then at
+coil_d, then across the coil, and the weight of a node is the squared ratio of the
+coil current it drives to the coil current driven from across the coil. The noise
+factor is then F = 1 + (w_g i_g² + w_d i_d²)/(4kT G_coil).
+
+The held circuit linearises M1 at its operating point, where its small-signal gm
+is well above the large-signal gm that makes up the tank loss while running.
+Weights taken there were 1.1 dB high for coil_g and 0.9 dB low for coil_d against
+the injections below. The testbench therefore lowers the gm from coil_g into
+coil_d by the step that puts the held circuit's mode on the edge of oscillation at
+the carrier (printed as gm_step_ms), applies it by superposition of the coil_d
+injection, and takes the weights there.
+
+On the final schematic (``signoff sim signoff/bucosc.toml pnoise --corner
+tt,slow_cold,fast_hot``, with the first circuit's estimated wire loads) the
+weights were 0.38 to 0.39 for coil_g and 0.19 to 0.20 for coil_d, the noise factor
+3.6 to 3.8 (13.7 at full weight in the first circuit), and the estimate -110.8,
+-110.3 and -107.5 dBc/Hz at tt, slow_cold and fast_hot. The in-loop bias term
+leads at every corner (-113.5, -112.6 and -108.4 dBc/Hz), with the Leeson term
+near -115 dBc/Hz.
+
+Seeded noise check of the estimate
+----------------------------------
+
+``make pncheck`` compares the Leeson term with transients. The oscillator is the
+sustain cell (M1, C1 and C2), C3 and the coil, fed with 415.5 uA (M1's running
+current at tt in the start-up testbench) from an ideal current source, with the tt
+models at 27 C. A seeded Gaussian noise current of 100 times 4kT G_coil (samples
+every 20 ps joined by straight lines, seed 1) is injected across the coil, at
+coil_g and at coil_d in 40 us transients. A reference tank with a cubic negative
+conductance gets the same noise across its coil. Leeson's form is exact for that
+tank, so it checks the injection and the measurement. The phase is taken at the
+rising crossings of coil_g after 1 us, and L(1 MHz) is the mean of the phase
+spectrum from 0.2 to 5 MHz, each bin referred to 1 MHz as white frequency noise.
+The estimate is the Leeson term for the injected density alone, with the weights
+of the same oscillator. Every case must agree within 1 dB.
+
+The check fails. ``make pncheck`` gave the figures below (log in
+``build/pncheck.log``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injection
+     - Weight
+     - Measured (dBc/Hz)
+     - Estimate (dBc/Hz)
+     - Difference (dB)
+   * - across the coil
+     - 1
+     - -102.54
+     - -103.41
+     - +0.87
+   * - coil_g
+     - 0.360
+     - -107.01
+     - -107.85
+     - +0.84
+   * - coil_d
+     - 0.224
+     - -108.82
+     - -109.91
+     - +1.09
+   * - reference tank
+     - 1
+     - -103.52
+     - -103.50
+     - -0.02
+
+Two more runs of the same script (``python3 benches/pncheck.py --seed 2`` and
+``python3 benches/pncheck.py --seed 3 --stop 100e-6``) missed in every Pierce case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed and record
+     - Across (dB)
+     - coil_g (dB)
+     - coil_d (dB)
+     - Reference (dB)
+   * - 2, 40 us
+     - +1.07
+     - +1.33
+     - +1.62
+     - +0.17
+   * - 3, 100 us
+     - +1.47
+     - +1.43
+     - +1.45
+     - +0.26
+
+Cause: Leeson's form with the coil's Q and loss power reads 0.9 to 1.5 dB below
+this Pierce oscillator for noise across the coil. The reference tank holds within
+0.3 dB, so the injection and the phase measurement are not the cause. A scratch
+run with the noise limited to 0.5 to 1.5 GHz read 0.24 dB below white noise, so
+little of the excess is folded in from DC or from the second harmonic. The weights
+themselves hold. Against the across case, coil_g was -0.04, +0.27 and -0.04 dB
+from its weight in the three runs, and coil_d +0.21, +0.55 and -0.02 dB. With the
+small-signal gm the coil_d case would have missed by 1.8 dB. The seed 2 and 3
+figures per node were worked out from the printed figures of an earlier version of
+the script, which had the same arithmetic but did not print the weight error.
+
+The Leeson term of the estimate is therefore about 1 to 1.5 dB optimistic. It is
+not the leading term at any corner. With 1.5 dB more in the Leeson term, the
+estimate at fast_hot moves by about 0.3 dB, still inside the row's limit with more
+than 1 dB of margin. The miss stays recorded here, and ``make pncheck`` fails until
+the Leeson term is corrected.

@@ -9,6 +9,11 @@ in ``signoff/pending``.
 A second reading of the plan added the cases W1 to W3. Nothing was simulated in
 that reading, so each case was first run here on the shortest bench that shows it.
 
+The first whole transistor circuit was then reviewed again, on its netlists and
+waveforms and on short runs with the coil, iref and tank loss moved. Its findings
+are R15 to R21. Figures in their rows are schematic, from ``signoff sim`` runs of
+the named bench at the named corner.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -137,3 +142,67 @@ that reading, so each case was first run here on the shortest bench that shows i
      - The loop-step figure takes the final amplitude from the last 100 ns and the
        deviation and overshoot from the step onward.
      - ``tests/test_waveform.py`` on a known ringing envelope, ``loopstep.overshoot_pct``
+   * - R15
+     - With a Q 6 coil (17.26 ohm) at slow_cold the oscillator never starts. The
+       detector and replica sat on the gate DC, which rises with M1's V_GS, so
+       their 10 uA units went into triode and the 40 mV offset fell to 17 mV.
+     - critical
+     - Both gates sit on one fixed bias (10 uA into 21 kohm, near 0.2 V), the
+       detector's through 216 fF from coil_g and 10 kohm from the bias. The
+       control node is preset where the control stage passes 92% of its tail,
+       because a Q 6 coil needs 1.1 mA at tt before it grows and the OTA raises
+       the control node only slowly. Q 6 now settles in 127 ns at tt and 170 ns
+       at slow_cold, at 75 to 118 mV.
+     - project rows ``amp_q6``, ``settle_q6``, ``function_q6``, ``amp_q15``,
+       ``settle_q15`` and ``function_q15`` at every corner
+   * - R16
+     - The amplitude followed iref one for one (165 mV at 20 uA, no settling at
+       5 uA), because the whole offset was the IR drop of an iref copy.
+     - serious
+     - iref has a stated tolerance of ±20 %. The offset is now two parts: a
+       density ratio of 1.5 between replica and detector (n U_T ln 1.5, about
+       14 mV, independent of iref) and 14 mV of rppd from the detector's own
+       10 uA (flat in temperature). A pure ratio of 2 held iref out entirely but
+       spread the amplitude from 68 to 120 mV over the corners and coils.
+     - project rows ``amp_iref_low``, ``settle_iref_low``, ``amp_iref_high`` and
+       ``settle_iref_high`` at tt (8 and 12 uA)
+   * - R17
+     - The phase-noise estimate added the noise currents of coil_g and coil_d at
+       full weight, as if they flowed across the coil.
+     - serious
+     - Each node's noise current is weighted by its sensitivity into the coil's
+       mode, from an AC run of the held circuit at the carrier. The weights have
+       a known-answer test on a bare tank, and ``make pncheck`` compares the
+       estimate with seeded noise injected in long transients.
+     - ``tests/test_pnoise.py``, ``make pncheck`` (design notes), ``pnoise.pn_1m_dbc``
+       at every corner
+   * - R18
+     - Duty was gated under mismatch at tt only.
+     - serious
+     - The locked limits gained ``duty_corners``.
+     - ``duty_corners`` at every corner, ``duty`` in ten samples
+   * - R19
+     - The full-on bound was shown only by a scratch run, and nothing read the
+       current with the coil shorted.
+     - serious
+     - A bench with the coil shorted and en high, and a project row of at most
+       2 mA on the supply current. The four iref units of the control tail bound
+       M1 at 1.2 to 1.5 mA and the rest of the IP draws about 0.3 mA.
+     - project row ``idd_fullon`` at every corner
+   * - R20
+     - The preset replica drew 60 uA in run, and the divider load drew from the
+       IP's supply.
+     - minor
+     - The preset replica is switched off in run, and the divider load has its own
+       supply in every bench. The start-up bench prints the standby current and
+       the wake bench the power-down current, both from the transient.
+     - ``idd``, ``idd_stretch``, project rows ``idd_standby`` (every corner) and
+       ``idd_off`` (tt)
+   * - R21
+     - The sizing script held a detector length of 0.13 um against 0.15 um in the
+       netlist, and a coupling fitted to one run.
+     - minor
+     - The sizing script reads M1, the detector unit, the replica's density ratio
+       and the flat offset from the netlists, and the coupling is named
+       ``FITTED_DETECTOR_COUPLING`` with the run it was fitted to.
+     - ``tests/test_size.py``

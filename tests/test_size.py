@@ -106,3 +106,44 @@ def test_table_without_length(tmp_path):
     path.write_text("l_um,vgs,id_per_w\n0.5,0.3,1e-6\n")
     with pytest.raises(ValueError):
         size.Table(path, 0.13)
+
+
+def write_blocks(folder, replicas=3, detector_length="0.15u", replica_sources=2):
+    folder.mkdir(exist_ok=True)
+    (folder / "sustain.spice").write_text(
+        ".subckt sustain coil_g coil_d vss\nxm1 coil_d coil_g vss vss sg13_lv_nmos w=160u l=0.13u ng=32\n.ends\n")
+    lines = [".subckt pkdet vdd vss coil_g vdet vrep vbp",
+             f"xdetector vss gate follower follower sg13_lv_pmos w=20u l={detector_length} ng=8",
+             "xsourcedet vdet vbp vdd vdd sg13_lv_pmos w=10u l=1u",
+             "xoffset vdet follower vss rppd w=2u l=10u b=0"]
+    lines += [f"xsourcerep{k} vrep vbp vdd vdd sg13_lv_pmos w=10u l=1u" for k in range(1, replica_sources + 1)]
+    lines += [f"xreplica{k} vss bias vrep vrep sg13_lv_pmos w=20u l=0.15u ng=8" for k in range(1, replicas + 1)]
+    (folder / "pkdet.spice").write_text("\n".join(lines + [".ends", ""]))
+    return folder
+
+
+def test_netlist_sizes_known_answer(tmp_path):
+    sizes = size.netlist_sizes(write_blocks(tmp_path / "three", replicas=3, replica_sources=2))
+    assert sizes["m1_width_um"] == 160.0 and sizes["m1_length_um"] == 0.13
+    assert sizes["detector_width_um"] == 20.0 and sizes["detector_length_um"] == 0.15
+    assert sizes["detector_ratio"] == 1.5
+    assert sizes["offset_v"] == pytest.approx(13e-3, rel=1e-6)
+    assert size.netlist_sizes(write_blocks(tmp_path / "one", replicas=2, replica_sources=1))["detector_ratio"] == 2.0
+
+
+def test_sizes_come_from_the_circuits():
+    # Check the script's sizes are those of the detector and M1 in circuits/
+    sizes = size.netlist_sizes()
+    assert size.DETECTOR_LENGTH_UM == sizes["detector_length_um"] == 0.15
+    assert size.M1_WIDTH_UM == sizes["m1_width_um"]
+    assert size.DETECTOR_RATIO == sizes["detector_ratio"] == 1.5
+    assert size.DETECTOR_OFFSET == sizes["offset_v"]
+
+
+def test_netlist_sizes_bad_input(tmp_path):
+    with pytest.raises(ValueError):
+        size.netlist_sizes(write_blocks(tmp_path / "none", replicas=0))
+    with pytest.raises(ValueError):
+        size.netlist_sizes(write_blocks(tmp_path / "unit", detector_length="150n"))
+    with pytest.raises(FileNotFoundError):
+        size.netlist_sizes(tmp_path / "absent")

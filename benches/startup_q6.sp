@@ -1,0 +1,15 @@
+* bucosc start-up with a coil of Q 6
+.include fixture.inc
+
+* Enable at 20 ns, power-down held low
+ven en_source 0 pulse(0 {vdd} 20n 1n 1n 1 2)
+vpd pd_source 0 0
+
+.control
+set num_threads=1
+alterparam rcoil=17.26
+reset
+tran 5p 480n
+wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota.tail) @n.xdut.xcore.xsustain.xm1.nsg13_lv_nmos[ids]
+.endc
+.end

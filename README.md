@@ -39,7 +39,7 @@ in every testbench.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 | coil_g, coil_d | analog | coil terminals at the gate and drain ends of the tank |
-| iref | input | bias reference, 10 uA drawn out of the pin by an external sink |
+| iref | input | bias reference, 10 uA ±20 % drawn out of the pin by an external current sink (an NMOS mirror output in every testbench) |
 | en | input | enable, active high |
 | pd | input | power-down, active high, overrides en |
 | clk | output | sliced clock into one divider flop |
