@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import waveform  # noqa: E402
 
-COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail", "ib"]
+COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail"]
 WINDOW = 100e-9
 IDLE = (10e-9, 19e-9)
 
@@ -37,13 +37,11 @@ def figures(path, mode, vdd):
     steady = (time >= edges[0]) & (time <= edges[-1])
     supply = -waveform.mean_over(time[steady], data["supply"][steady])
     control = waveform.mean_over(time[steady], data["vctl"][steady])
-    sustain = waveform.mean_over(time[steady], data["ib"][steady])
     tail = waveform.mean_over(time[steady], data["tail"][steady])
     out = {
         "f_ghz": frequency / 1e9,
         "amp_mv": final * 1e3,
         "idd_ma": supply * 1e3,
-        "ib_ua": sustain * 1e6,
         "duty_pct": waveform.duty(time, data["clk"], start, stop, vdd / 2),
         "div_cycles": waveform.rising_edges(time, data["divq"], start, stop, vdd / 2),
         "vds_min_mv": waveform.window(time, data["coil_d"], start, stop)[1].min() * 1e3,

@@ -21,14 +21,14 @@ PERIOD = 1.05e-9
 def envelope_plot(path, title, out, marker=None):
     time, data = waveform.read_wrdata(path, COLUMNS)
     starts, envelope = waveform.block_envelope(time, data["coil_g"], PERIOD, time[0], time[-1])
-    _, current, _ = waveform.blocks(time, data["ib"], PERIOD, time[0], time[-1])
+    _, current, _ = waveform.blocks(time, -data["supply"], PERIOD, time[0], time[-1])
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(starts * 1e9, envelope * 1e3, color="C0")
     top.axhspan(70, 130, color="C2", alpha=0.12, linewidth=0)
     top.set_ylabel("gate amplitude (mV)")
     top.set_title(title, fontsize=9)
     bottom.plot(starts * 1e9, current * 1e6, color="C1")
-    bottom.set_ylabel("M1 mean current (uA)")
+    bottom.set_ylabel("supply current (uA)")
     bottom.set_xlabel("time (ns)")
     if marker is not None:
         for axis in (top, bottom):
@@ -42,7 +42,7 @@ def envelope_plot(path, title, out, marker=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/bucosc/spec", help="the spec folder of a sign-off run")
-    parser.add_argument("--label", default="signoff run signoff/bucosc.toml, schematic")
+    parser.add_argument("--label", default="signoff run signoff/bucosc.toml, extracted core")
     args = parser.parse_args()
     folder = Path(args.run)
     try:
