@@ -410,7 +410,7 @@ def well(cell, x1, y1, x2, y2):
 
 
 def draw_pkdet(cell):
-    """Detector and replicas in one row with their bias units; gate resistor across the top."""
+    """Detector and replicas in one row with their bias units, offset resistor beside the detector."""
     couple = cap(cell, "couple", 0, 0)
     row = 2.4
     detector = Mos(cell, "detector", couple[2] + 7.5, row)
@@ -501,15 +501,17 @@ def draw_pkdet(cell):
         box(cell, "TM1", plate[0] - 0.02, hold_y - 3.32, hx + 0.82, plate[3] + 0.02)
         via(cell, hx, hold_y - 2.5, "M3", "TM1")
 
-    # hold the detector source
+    # join the detector source to its hold plate
     fx = detector.strips[6]
     via(cell, fx, sum(lines["source"]) / 2, "M2", "M3")
     hold(fx, "holddet")
 
-    # run the detector unit drain to the resistor top
+    # bring the unit drains up to Metal3
     drains = [unit.strips[1] for unit in units]
     for ux in drains:
         via(cell, ux, unit_top - 1.0, "M1", "M3", m1="v")
+
+    # run the detector unit drain to the resistor top
     box(cell, "M3", drains[0] - 0.2, vdet[1] - 0.2, drains[0] + 0.2, unit_top - 1.0)
     box(cell, "M3", vdet[0] - 0.2, vdet[1] - 0.2, drains[0] + 0.2, vdet[1] + 0.2)
     via(cell, *vdet, "M1", "M3")
