@@ -22,13 +22,12 @@ lcoil coil_g coil_mid 17.26n
 rcoil coil_mid coil_d {rcoil}
 .param rcoil=10.8
 
-* Reference sink, an NMOS mirror on its own supply with its output capacitance
-* A mirror, unlike an ideal source, lets go of the pin in power-down instead of pulling it below vss.
-vsink sink_supply 0 {vdd}
-isinkref sink_supply sink_gate {iref}
+* Reference sink with its output resistance and capacitance
+* The current falls to zero as the pin nears vss, as a real sink's would, so a released pin is not
+* pulled below ground in power-down.
+bsink iref 0 i={iref} * tanh(max(v(iref), 0) / 50m)
 .param iref=10u
-xsinkdiode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u
-xsink iref sink_gate 0 0 sg13_lv_nmos w=4u l=1u
+rsink iref 0 1meg
 csink iref 0 1p
 
 * Control pins through their drivers' series resistance

@@ -28,10 +28,8 @@ FIXTURE = """.param vdd={vdd}
 vvdd vdd 0 {{vdd}} ac 1
 lcoil coil_g coil_mid {coil_h}
 rcoil coil_mid coil_d {coil_ohm} noisy={noisy}
-vsink sink_supply 0 {{vdd}}
-isinkref sink_supply sink_gate 10u
-xsinkdiode sink_gate sink_gate 0 0 sg13_lv_nmos w=4u l=1u
-xsink iref sink_gate 0 0 sg13_lv_nmos w=4u l=1u
+bsink iref 0 i=10u * tanh(max(v(iref), 0) / 50m)
+rsink iref 0 1meg
 csink iref 0 1p
 ven en_source 0 {enable}
 ren en_source en 1k

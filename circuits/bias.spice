@@ -15,16 +15,24 @@ xpinn vbp pdb iref vss sg13_lv_nmos w=4u l=0.13u
 xpinp vbp pd iref vdd sg13_lv_pmos w=8u l=0.13u
 xparkp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* NMOS diode for the sinks
-xfeedn vbn vbp vdd vdd sg13_lv_pmos w=10u l=1u
-* one vbn unit: 10 uA
-xdioden vbn vbn vss vss sg13_lv_nmos w=4u l=1u
+* NMOS reference of the sinks
+* The diode's drain is lifted by a follower to about 0.7 V, near the drains of the units it sets.
+* As a plain diode at 0.3 V, the units' drain-induced barrier lowering at fast_hot gave the control
+* tail 18 % more than iref, and M1 1.9 mA at full-on.
+xfeedn vbndrain vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* one vbn unit: 10 uA, 8 um by 2 um
+xdioden vbndrain vbn vss vss sg13_lv_nmos w=8u l=2u
+xliftn vdd vbndrain vbn vss sg13_lv_nmos w=4u l=0.5u
+xliftsink vbn vbn vss vss sg13_lv_nmos w=8u l=2u
+* 1 pF sets the loop's dominant pole at the lifted drain, below the pole of the vbn gates
+xliftcap vbndrain vss cap_cmim w=25.77u l=25.77u
 xparkn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
+xparkdrain vbndrain pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * steering reference of the control stage
 * Copy the OTA load at its own current density, so the loop balances with the OTA output at its mirror
 * level. The OTA gain is only about 25, and any other level leaves a corner-dependent input offset.
-xsinkref vref vbn vss vss sg13_lv_nmos w=4u l=1u
+xsinkref vref vbn vss vss sg13_lv_nmos w=8u l=2u
 xloadref1 vref vref sourceref1 vdd sg13_lv_pmos w=24u l=1u ng=4
 xloadref2 vref vref sourceref2 vdd sg13_lv_pmos w=24u l=1u ng=4
 xdegenref1 vdd sourceref1 vss rppd w=0.5u l=77u b=0
@@ -37,7 +45,7 @@ xdegenref2 vdd sourceref2 vss rppd w=0.5u l=77u b=0
 xcascswitch cascsupply pd vdd vdd sg13_lv_pmos w=4u l=0.13u
 xrcasc cascsupply casctop vss rppd w=0.5u l=48u b=0
 xdiodecasc vcascon vcascon casctop vdd sg13_lv_pmos w=4u l=0.13u
-xsinkcasc1 vcascon vbn vss vss sg13_lv_nmos w=4u l=1u
+xsinkcasc1 vcascon vbn vss vss sg13_lv_nmos w=8u l=2u
 * 2 pF reservoir: the cascode gates take their charge from it at enable, so the current
 * steps on within a nanosecond and the step itself kicks the tank
 xcascres vcascon vss cap_cmim w=36.5u l=36.5u
@@ -53,10 +61,10 @@ xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
 * starts about n U_T ln 24 above vref, where the control stage passes 92% of its tail. A Q 6 coil needs
 * 1.1 mA before it grows, and the OTA raises the control node only at gm times the detector offset,
 * while it pulls it down at its whole tail once the amplitude is high.
-xpretail1 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
-xpretail2 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
-xpretail3 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
-xpretail4 pretail vbnpre vss vss sg13_lv_nmos w=4u l=1u
+xpretail1 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
+xpretail2 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
+xpretail3 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
+xpretail4 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
 xpredump vdd vref pretail vss sg13_lv_nmos w=240u l=0.5u ng=24
 xfeedpre1 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u

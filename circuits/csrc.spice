@@ -3,10 +3,10 @@
 
 * bounded control stage
 * four vbn units: 40 uA full-on, so 1.28 mA into the tank at N = 32
-xtail1 tail vbn vss vss sg13_lv_nmos w=4u l=1u
-xtail2 tail vbn vss vss sg13_lv_nmos w=4u l=1u
-xtail3 tail vbn vss vss sg13_lv_nmos w=4u l=1u
-xtail4 tail vbn vss vss sg13_lv_nmos w=4u l=1u
+xtail1 tail vbn vss vss sg13_lv_nmos w=8u l=2u
+xtail2 tail vbn vss vss sg13_lv_nmos w=8u l=2u
+xtail3 tail vbn vss vss sg13_lv_nmos w=8u l=2u
+xtail4 tail vbn vss vss sg13_lv_nmos w=8u l=2u
 * weak inversion at 10 to 20 uA for a steep steer, L = 0.5 um for headroom on tail
 * The dump side is two units, so the running share of about a third flows with vctl near vref.
 xcontrol mirror vctl tail vss sg13_lv_nmos w=10u l=0.5u

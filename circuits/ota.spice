@@ -3,7 +3,7 @@
 
 * tail, one vbn unit
 * 10 uA
-xtail tail vbn vss vss sg13_lv_nmos w=4u l=1u
+xtail tail vbn vss vss sg13_lv_nmos w=8u l=2u
 
 * input pair
 * 4 um by 8 um in strong inversion: its wide linear range lets the tail slew the loop capacitor

@@ -1,10 +1,12 @@
 Design notes
 ============
 
-These notes keep each failure met while the first transistor-level oscillator was
-built, with its cause and fix. Figures are schematic, from ngspice at the typical
-corner unless a note says otherwise. Runs named "scratch" were made by hand on a
-copy of a testbench and are not part of sign-off.
+These notes keep each failure met while the oscillator was built and closed over
+corners, coil Q, iref and mismatch, with its cause and fix. Figures are schematic,
+from ngspice at the typical corner unless a note says otherwise. Runs named
+"scratch" were made by hand on a copy of a testbench and are not part of sign-off.
+The notes up to the phase noise at fast_hot describe the first circuit, and the
+later ones the changes made after its review.
 
 Control stage railed at the OTA's low limit
 -------------------------------------------
@@ -248,7 +250,8 @@ noise is referred to the input by (gm_p/gm_n)^2, and not by the input area.
 Attempt 2 raised gm_n but also lifted the OTA tail at slow_cold. The row stays in
 ``signoff/pending`` with its best figure from the design as built (-104.65 dBc/Hz).
 A mirror load in strong inversion needs a reference for the control stage that
-does not copy the load's gate voltage, and that is work for the corner stage.
+does not copy the load's gate voltage. The later note on loop noise takes the
+other way, a degenerated load that vref copies, and the row is met since then.
 
 Detector headroom with a Q 6 coil
 ---------------------------------
@@ -454,3 +457,27 @@ not the leading term at any corner. With 1.5 dB more in the Leeson term, the
 estimate at fast_hot moves by about 0.3 dB, still inside the row's limit with more
 than 1 dB of margin. The miss stays recorded here, and ``make pncheck`` fails until
 the Leeson term is corrected.
+
+Full-on current at fast_hot
+---------------------------
+
+With the coil shorted and en high, the first full-on run on the extracted core
+drew 2.42 mA at fast_hot against the 2 mA of the project row (1.79 mA at tt,
+1.22 mA at slow_cold). Each csrc unit carried 61 uA instead of 40 uA.
+
+Causes: the bench's sink (an NMOS mirror, 4 um by 1 um) gave 11.8 uA for 10 uA,
+and every vbn unit copied a diode at 0.3 V while the control tail's drains sat
+near 1 V. At fast_hot the units' drain-induced barrier lowering added 15 to 18 %,
+and units of 8 um by 2 um did no better than 4 um by 1 um (2.32 mA).
+
+Fix: the diode that sets vbn has its drain lifted to about 0.7 V by an NMOS
+follower, with 1 pF on the lifted drain as the loop's dominant pole, so the units
+copy it at a similar drain voltage. The bench's sink is a current of exactly iref
+that falls to zero as the pin nears vss, with 1 Mohm and 1 pF beside it. That gave
+2.06 mA at fast_hot. With the coil shorted the slicer sits at its trip point in all
+three stages and drew 384 uA there, so its first stage went from 4 um and 8 um to
+2.5 um and 5 um and its last from 1 um and 2 um to 0.75 um and 1.5 um. The full-on
+current is then 1.94 mA at fast_hot, 1.51 mA at tt and 1.12 mA at slow_cold, with
+the slicer's duty at 50.8 to 51.1 % and its bias settled within 25 ns in its own
+bench. Each figure is from ``signoff sim signoff/bucosc.toml fullon`` with the core
+extracted.

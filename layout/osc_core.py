@@ -13,7 +13,7 @@ SIZES = {
     "c1": ("cmim", 25.77, 25.77),
     "c2": ("cmim", 25.77, 25.77),
     # csrc
-    "tail": ("nmos", 4, 1, 1),
+    "tail": ("nmos", 8, 2, 1),
     "control": ("nmos", 10, 0.5, 1),
     "dump": ("nmos", 10, 0.5, 1),
     "input": ("pmos", 6, 0.2, 1),
@@ -35,7 +35,7 @@ SIZES = {
     "sourcerep": ("pmos", 10, 1, 1),
     "holdrep": ("cmim", 14, 14),
     # ota
-    "otatail": ("nmos", 4, 1, 1),
+    "otatail": ("nmos", 8, 2, 1),
     "inputp": ("nmos", 4, 8, 2),
     "inputm": ("nmos", 4, 8, 2),
     "loadp": ("pmos", 24, 1, 4),
