@@ -60,12 +60,12 @@ rules: layout
 JOBS ?= 4
 CROSSINGS := ff_1v08_hot,ss_1v08_hot,ff_1v32_cold,tt_1v08_cold,tt_1v32_cold,tt_1v08_hot,tt_1v32_hot,ff_wcs,ss_bcs
 
-mismatch: size
+mismatch: size layout
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 50 -j $(JOBS) --out build/mismatch/tt | tee build/mismatch_tt.log
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner slow_cold --samples 20 -j $(JOBS) --out build/mismatch/slow_cold | tee build/mismatch_slow_cold.log
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner fast_hot --samples 20 -j $(JOBS) --out build/mismatch/fast_hot | tee build/mismatch_fast_hot.log
 
-crossings: size
+crossings: size layout
 	$(SIGNOFF) sim design/crossings.toml startup slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 .PHONY: pncheck

@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -78,9 +77,9 @@ def run_deck(folder, name, text, timeout=3600):
         raise CaseError(f"ngspice did not start for {name}: {error}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise CaseError(f"ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    problem = pnoise.ngspice_failure(log, done.returncode)
+    if problem:
+        raise CaseError(f"ngspice failed in {name}: {problem}")
     return log
 
 

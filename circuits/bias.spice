@@ -24,8 +24,9 @@ xfeedn vbndrain vbp vdd vdd sg13_lv_pmos w=10u l=1u
 xdioden vbndrain vbn vss vss sg13_lv_nmos w=8u l=2u
 xliftn vdd vbndrain vbn vss sg13_lv_nmos w=4u l=0.5u
 xliftsink vbn vbn vss vss sg13_lv_nmos w=8u l=2u
-* 1 pF sets the loop's dominant pole at the lifted drain, below the pole of the vbn gates
-xliftcap vbndrain vss cap_cmim w=25.77u l=25.77u
+* 250 fF sets the loop's dominant pole at the lifted drain, below the pole of the vbn gates. With 1 pF
+* the 10 uA feed took 90 ns to lift it after power-down at slow_cold, past the wake delay.
+xliftcap vbndrain vss cap_cmim w=12.9u l=12.9u
 xparkn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 xparkdrain vbndrain pd vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -65,10 +66,13 @@ xpretail1 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail2 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail3 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail4 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
+xpretail5 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
+xpretail6 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
 xpredump vdd vref pretail vss sg13_lv_nmos w=240u l=0.5u ng=24
 xfeedpre1 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
 xfeedpre2 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
+xfeedpre3 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
 xholdn vpre runb vctl vss sg13_lv_nmos w=2u l=0.13u
 xholdp vpre run vctl vdd sg13_lv_pmos w=4u l=0.13u
 
@@ -79,7 +83,7 @@ xpresetpassp vbp run vbppre vdd sg13_lv_pmos w=2u l=0.13u
 xpresetoffp vbppre runb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * park the loop capacitor at vdd in power-down
-* After wake the replica diode pulls it down to the preset with 20 uA, within about 40 ns.
+* After wake the replica diode pulls it down to the preset with 30 uA, within about 30 ns.
 xparkctl vctl pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OTA tail gate, off outside run so the preset is not loaded
@@ -87,10 +91,10 @@ xotapass vbn run vbnota vss sg13_lv_nmos w=1u l=0.13u
 xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wake delay after power-down
-* 100 kohm into 1 pF crosses the inverter about 70 ns after pd falls. A vbp unit charged it in 5 ns,
+* 80 kohm into 1 pF crosses the inverter about 55 ns after pd falls (70 ns at slow_cold). A vbp unit charged it in 5 ns,
 * because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled.
 xchargeswitch chargetop pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcharge chargetop wake vss rppd w=0.5u l=192u b=0
+xcharge chargetop wake vss rppd w=0.5u l=154u b=0
 xwakecap wake vss cap_cmim w=25.8u l=25.8u
 xwakereset wake pd vss vss sg13_lv_nmos w=1u l=0.13u
 xwakebn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -481,3 +481,114 @@ current is then 1.94 mA at fast_hot, 1.51 mA at tt and 1.12 mA at slow_cold, wit
 the slicer's duty at 50.8 to 51.1 % and its bias settled within 25 ns in its own
 bench. Each figure is from ``signoff sim signoff/bucosc.toml fullon`` with the core
 extracted.
+
+Amplitude with a Q 6 coil at slow_cold
+--------------------------------------
+
+On the final circuit with the core extracted, the Q 6 start-up at slow_cold ends
+at 68.6 mV against the 70 mV of the project row ``amp_q6`` (``bash .ci/run`` on a
+clean clone of 664275b). The control stage is then steered almost wholly into the
+mirror, the supply current still creeps up (1.09 mA at 200 ns, 1.14 mA at 460 ns)
+and the amplitude follows it, so the figure is set by the full-on bound at
+slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Q 6 at slow_cold
+   * - 1
+     - replica ratio 2, control node preset at 1/3 of its tail (schematic)
+     - never settled, 73.9 mV at 480 ns
+   * - 2
+     - replica ratio 2, preset at 92 % of the tail (schematic)
+     - 67.6 mV
+   * - 3
+     - ratio 1.5 and 11 mV of rppd (schematic)
+     - 71.2 mV
+   * - 4
+     - ratio 1.5 and 14 mV of rppd (schematic, first circuit's wire loads)
+     - 75.4 mV
+   * - 5
+     - as 4, core extracted, lifted vbn diode, smaller slicer (full-on within 2 mA)
+     - 68.6 mV
+
+Cause: the full-on bound is one copy of iref, so it must both cover a Q 6 coil at
+slow_cold and stay under 2 mA at fast_hot with the coil shorted. The lifted vbn
+diode removed the units' excess current at fast_hot but also a few percent at
+slow_cold, where a Q 6 coil needs nearly all of it. The row stays in
+``signoff/pending`` with its best figure on the final circuit. A bound that
+follows temperature less, for example csrc units with more headroom at the drain
+peaks of a Q 6 coil, is the next step.
+
+Mismatch run
+------------
+
+``make mismatch`` runs 50 fixed-seed samples at tt and 20 at each of slow_cold and
+fast_hot on the start-up bench. It has not been run whole on the final circuit. A
+first run was stopped after 39 samples at tt because the circuit changed under it
+(the vbn diode, the slicer and the bench's sink). Those 39 samples and the nominal
+run, on the schematic core of 493eded, gave amplitudes from 99.6 mV (sample 28) to
+119.2 mV (sample 14), mean 109.9 mV and standard deviation 4.3 mV, and duty from
+49.48 % (sample 29) to 51.12 % (sample 35), standard deviation 0.37 %. The seed is
+signoff's fixed seed 1, and the sample number selects the draw. No sample was run at
+slow_cold or fast_hot.
+
+Crossings
+---------
+
+``make crossings`` runs the start-up testbench (every analog block of the IP) and
+the slicer testbench at nine crossings of the ranges. The one whole run was made on
+the schematic core of 493eded, with the bench's sink an NMOS mirror, before the vbn
+diode and the slicer were changed. Every row held there. The closest were the
+amplitude at ff with the wcs passives, 1.32 V and 85 C (129.5 mV against 130 mV)
+and the settling at ss, 1.08 V and 85 C (165 ns against 200 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f (GHz)
+     - amp (mV)
+     - Slicer duty (%)
+   * - ff, 1.08 V, 85 C
+     - 1.008
+     - 123.9
+     - 51.05
+   * - ss, 1.08 V, 85 C
+     - 0.923
+     - 112.3
+     - 50.77
+   * - ff, 1.32 V, -20 C
+     - 1.005
+     - 107.2
+     - 50.87
+   * - tt, 1.08 V, -20 C
+     - 0.961
+     - 96.1
+     - 50.87
+   * - tt, 1.32 V, -20 C
+     - 0.960
+     - 103.1
+     - 50.92
+   * - tt, 1.08 V, 85 C
+     - 0.962
+     - 118.3
+     - 51.00
+   * - tt, 1.32 V, 85 C
+     - 0.962
+     - 123.8
+     - 50.78
+   * - ff, wcs passives, 1.32 V, 85 C
+     - 0.922
+     - 129.5
+     - 50.78
+   * - ss, bcs passives, 1.08 V, -20 C
+     - 1.007
+     - 89.2
+     - 50.39
+
+A second run on the final circuit was stopped unfinished, because the liftcap of the
+vbn diode changed under it. The crossings are therefore not closed on the final
+circuit.

@@ -125,7 +125,7 @@ the named bench at the named corner.
      - Leaving power-down with en already high skips the preset of standby.
      - serious
      - The bias block holds standby for a wake time after pd falls (100 kohm of
-       rppd into 1 pF, about 70 ns), and en only acts after it.
+       rppd into 1 pF, about 70 ns, now 80 kohm and about 55 ns), and en only acts after it.
      - ``wake.settle_ns`` at every corner (project row ``wake_settle``)
    * - W2
      - The csrc main gate cannot be both a diode node of the bounded mirror and the
@@ -186,8 +186,11 @@ the named bench at the named corner.
        current with the coil shorted.
      - serious
      - A bench with the coil shorted and en high, and a project row of at most
-       2 mA on the supply current. The four iref units of the control tail bound
-       M1 at 1.2 to 1.5 mA and the rest of the IP draws about 0.3 mA.
+       2 mA on the supply current. Its first run on the extracted core read
+       2.42 mA at fast_hot, because the vbn units copied their diode at a much
+       lower drain voltage and the slicer idles at its trip point. The vbn diode's
+       drain is now lifted by a follower and the slicer is smaller, which gives
+       1.94, 1.51 and 1.12 mA at fast_hot, tt and slow_cold.
      - project row ``idd_fullon`` at every corner
    * - R20
      - The preset replica drew 60 uA in run, and the divider load drew from the
@@ -195,7 +198,10 @@ the named bench at the named corner.
      - minor
      - The preset replica is switched off in run, and the divider load has its own
        supply in every bench. The start-up bench prints the standby current and
-       the wake bench the power-down current, both from the transient.
+       the wake bench the power-down current, both from the transient. The
+       power-down current first read 33 uA, from the cascode bias resistor and a
+       bench sink that pulled the released pin below vss. Both are mended, and the
+       row limits standby to 300 uA (182 uA at tt).
      - ``idd``, ``idd_stretch``, project rows ``idd_standby`` (every corner) and
        ``idd_off`` (tt)
    * - R21

@@ -54,7 +54,7 @@ in every testbench.
 | 0 | 0 | standby | bias and preset on, csrc off at its cascode gate, control node held at the preset, slicer off, clk low |
 | 0 | 1 | run | preset released, oscillator, loop and slicer on |
 
-After pd falls, the bias block holds standby for a wake time of about 70 ns, so a
+After pd falls, the bias block holds standby for a wake time of about 55 ns, so a
 part that leaves power-down with en already high still starts from the preset.
 
 ## Results
