@@ -486,8 +486,8 @@ Amplitude with a Q 6 coil at slow_cold
 --------------------------------------
 
 On the final circuit with the core extracted, the Q 6 start-up at slow_cold ends
-at 68.6 mV against the 70 mV of the project row ``amp_q6`` (``bash .ci/run`` on a
-clean clone of 664275b). The control stage is then steered almost wholly into the
+at 68.8 mV against the 70 mV of the project row ``amp_q6`` (``bash .ci/run`` on a
+clean clone of 3bdcbd7, and 68.6 mV on 664275b). The control stage is then steered almost wholly into the
 mirror, the supply current still creeps up (1.09 mA at 200 ns, 1.14 mA at 460 ns)
 and the amplitude follows it, so the figure is set by the full-on bound at
 slow_cold.
@@ -512,7 +512,7 @@ slow_cold.
      - 75.4 mV
    * - 5
      - as 4, core extracted, lifted vbn diode, smaller slicer (full-on within 2 mA)
-     - 68.6 mV
+     - 68.8 mV
 
 Cause: the full-on bound is one copy of iref, so it must both cover a Q 6 coil at
 slow_cold and stay under 2 mA at fast_hot with the coil shorted. The lifted vbn
@@ -592,3 +592,18 @@ and the settling at ss, 1.08 V and 85 C (165 ns against 200 ns).
 A second run on the final circuit was stopped unfinished, because the liftcap of the
 vbn diode changed under it. The crossings are therefore not closed on the final
 circuit.
+
+Wake at slow_cold after the vbn change
+--------------------------------------
+
+The first whole run on the extracted core read 458 ns from pd falling to a settled
+amplitude at slow_cold (project row ``wake_settle``, at most 200 ns). The 10 uA
+feed needed 90 ns to lift the vbn diode's drain and its 1 pF, so the preset only
+began to pull the parked control node down after run had started. The oscillator
+then started at the full-on current, reached 215 mV and took 300 ns to come back.
+
+Fix: 250 fF on the lifted drain gave 212 ns. The preset replica's tail and feed
+were raised to 60 and 30 uA, so it pulls the control node down with 30 uA, and the
+wake delay fell from 100 to 80 kohm of rppd. Wake at slow_cold then settled in
+188 ns, at tt in 125 ns and at fast_hot in 118 ns (``signoff sim
+signoff/bucosc.toml wake restart startup_q6``, core extracted).

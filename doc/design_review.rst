@@ -151,8 +151,9 @@ the named bench at the named corner.
        detector's through 216 fF from coil_g and 10 kohm from the bias. The
        control node is preset where the control stage passes 92% of its tail,
        because a Q 6 coil needs 1.1 mA at tt before it grows and the OTA raises
-       the control node only slowly. Q 6 now settles in 127 ns at tt and 170 ns
-       at slow_cold, at 75 to 118 mV.
+       the control node only slowly. Q 6 now starts at every corner and settles
+       within 193 ns, but its amplitude at slow_cold is 68.8 mV against the 70 mV
+       of ``amp_q6``, which stays open in ``signoff/pending``.
      - project rows ``amp_q6``, ``settle_q6``, ``function_q6``, ``amp_q15``,
        ``settle_q15`` and ``function_q15`` at every corner
    * - R16
