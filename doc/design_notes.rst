@@ -532,8 +532,15 @@ first run was stopped after 39 samples at tt because the circuit changed under i
 run, on the schematic core of 493eded, gave amplitudes from 99.6 mV (sample 28) to
 119.2 mV (sample 14), mean 109.9 mV and standard deviation 4.3 mV, and duty from
 49.48 % (sample 29) to 51.12 % (sample 35), standard deviation 0.37 %. The seed is
-signoff's fixed seed 1, and the sample number selects the draw. No sample was run at
-slow_cold or fast_hot.
+signoff's fixed seed 1, and the sample number selects the draw.
+
+A second run on the final circuit (``signoff sim signoff/bucosc.toml startup --corner
+tt --samples 50 -j 8``, core extracted, on 3bdcbd7) was stopped after the nominal run
+and 31 samples, because the session's time ran out. They gave amplitudes from
+97.9 mV (sample 29) to 111.7 mV (sample 11), mean 106.1 mV and standard deviation
+3.1 mV, and duty from 49.41 % (sample 30) to 51.15 % (sample 29), standard
+deviation 0.41 %. No sample was run at slow_cold or fast_hot, so the mismatch record
+the specification asks for is not complete.
 
 Crossings
 ---------
