@@ -6,12 +6,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid size sim netlists check signoff table plots mismatch crossings clean
+.PHONY: all deps gmid size layout rules sim netlists check signoff table plots pncheck mismatch crossings clean
 
 all: deps gmid size layout
 
 # oscillator core GDS from the kit's PCells (KLayout's Python)
-.PHONY: layout
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/osc_core.py
 
@@ -52,7 +51,6 @@ plots: deps
 	$(PYTHON) doc/plots.py --run build/signoff/bucosc/spec
 
 # LU.b and wide-metal spacing on the drawn core
-.PHONY: rules
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/osc_core.gds --top osc_core
 
@@ -68,7 +66,6 @@ mismatch: size layout
 crossings: size layout
 	$(SIGNOFF) sim design/crossings.toml startup slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
-.PHONY: pncheck
 pncheck:
 	$(PYTHON) benches/pncheck.py --out build/pncheck | tee build/pncheck.log
 

@@ -16,29 +16,63 @@ from measure import waveform  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
-COIL_H = 17.26e-9
-COIL_OHM = 10.8
 STEP_V = 0.01
 WINDOW = 100e-9
 PROBES = "v(coil_g) v(coil_d) i(vvdd) v(xdut.vctl) v(xdut.xcore.vdet) v(xdut.xcore.vrep) i(lcoil) i(vhold)"
 COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold"]
 INJECTIONS = (("gate", "0 coil_g"), ("drain", "0 coil_d"), ("across", "coil_d coil_g"))
 
-FIXTURE = """.param vdd={vdd}
-vvdd vdd 0 {{vdd}} ac 1
-lcoil coil_g coil_mid {coil_h}
-rcoil coil_mid coil_d {coil_ohm} noisy={noisy}
-bsink iref 0 i=10u * tanh(max(v(iref), 0) / 50m)
-rsink iref 0 1meg
-csink iref 0 1p
-ven en_source 0 {enable}
-ren en_source en 1k
-vpd pd_source 0 0
-rpd pd_source pd 1k
-xdut vdd 0 coil_g coil_d iref en pd clk bucosc
-vdivider vdd_divider 0 {{vdd}}
-xdivider divq divqn clk divqn vdd_divider vdd_divider 0 sg13g2_dfrbp_1
-"""
+FIXTURE = ROOT / "benches" / "fixture.inc"
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def si_value(text):
+    # A SPICE number with its scale suffix, such as 17.26n
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip(), re.I)
+    if not match:
+        raise SystemExit(f"pnoise: {text!r} is not a number")
+    return float(match.group(1)) * SI.get((match.group(2) or "").lower(), 1.0)
+
+
+def fixture_lines(text=None):
+    # The start-up benches' fixture without its models and options, and its coil
+    text = FIXTURE.read_text() if text is None else text
+    kept, coil = [], {}
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word in (".lib", ".include", ".options", ".save") or word.startswith(".param") and "vdd=" in line:
+            continue
+        if word == "lcoil":
+            coil["henry"] = si_value(line.split()[3])
+        if word == ".param" and line.split()[1].lower().startswith("rcoil="):
+            coil["ohm"] = si_value(line.split()[1].split("=", 1)[1])
+        kept.append(line)
+    needed = ("vvdd", "lcoil", "rcoil", "bsink", "xdut", "vdivider", "xdivider")
+    present = {line.split()[0].lower() for line in kept if line.split()}
+    missing = [name for name in needed if name not in present] + [name for name in ("henry", "ohm") if name not in coil]
+    if missing:
+        raise SystemExit(f"pnoise: the fixture lacks {', '.join(missing)}")
+    return kept, coil["henry"], coil["ohm"]
+
+
+# The coil of the start-up benches, from their fixture
+_, COIL_H, COIL_OHM = fixture_lines()
+
+
+def fixture(vdd, noisy, enable):
+    # The fixture with an AC source on the supply, the coil's noise switched, and the control pins driven
+    lines, _, _ = fixture_lines()
+    out = [f".param vdd={vdd}"]
+    for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "vvdd":
+            line = "vvdd vdd 0 {vdd} ac 1"
+        elif word == "rcoil":
+            line = f"{line} noisy={noisy}"
+        out.append(line)
+    return "\n".join(out + [f"ven en_source 0 {enable}", "vpd pd_source 0 0", ""])
+
+
 
 
 def environment():
@@ -52,15 +86,14 @@ def environment():
 def deck(env, title, body, noisy=1, enable=None):
     vdd = float(env["SIGNOFF_VDD"])
     stdcell = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    fixture = FIXTURE.format(vdd=vdd, coil_h=COIL_H, coil_ohm=COIL_OHM, noisy=noisy,
-                             enable=enable or f"pulse(0 {vdd} 20n 1n 1n 1 2)")
+    bench = fixture(vdd, noisy, enable or f"pulse(0 {vdd} 20n 1n 1n 1 2)")
     # Take the drawn core from the netlist where it is there, else its schematic
     levels = ["bucosc"]
     if not re.search(r"^\.subckt\s+osc_core\b", Path(env["SIGNOFF_NETLIST"]).read_text(), re.I | re.M):
         levels.insert(0, "osc_core")
     return "\n".join([f"* {title}", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
                       *(f'.include "{ROOT}/circuits/{level}.spice"' for level in levels),
-                      f'.include "{stdcell}"', ".options method=gear reltol=1e-4", fixture, body, ".end", ""])
+                      f'.include "{stdcell}"', ".options method=gear reltol=1e-4", bench, body, ".end", ""])
 
 
 def ngspice_failure(log, returncode):

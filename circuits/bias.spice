@@ -21,19 +21,40 @@ xparkp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 * tail 18 % more than iref, and M1 1.9 mA at full-on.
 xfeedn vbndrain vbp vdd vdd sg13_lv_pmos w=10u l=1u
 * one vbn unit: 10 uA, 8 um by 2 um
-xdioden vbndrain vbn vss vss sg13_lv_nmos w=8u l=2u
-xliftn vdd vbndrain vbn vss sg13_lv_nmos w=4u l=0.5u
-xliftsink vbn vbn vss vss sg13_lv_nmos w=8u l=2u
+xdioden vbndrain vbnref vss vss sg13_lv_nmos w=8u l=2u
+xliftn vdd vbndrain vbnref vss sg13_lv_nmos w=4u l=0.5u
+xliftsink vbnref vbnref vss vss sg13_lv_nmos w=8u l=2u
 * 250 fF sets the loop's dominant pole at the lifted drain, below the pole of the vbn gates. With 1 pF
 * the 10 uA feed took 90 ns to lift it after power-down at slow_cold, past the wake delay.
 xliftcap vbndrain vss cap_cmim w=12.9u l=12.9u
-xparkn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
+xparkn vbnref pd vss vss sg13_lv_nmos w=1u l=0.13u
 xparkdrain vbndrain pd vss vss sg13_lv_nmos w=1u l=0.13u
+
+* tail reference of the control stage
+* The control tail takes its own reference unit with a quarter replica of the control stage on its
+* drain, so the unit's drain follows the tail node in every state of the loop. On the lifted diode
+* above, the tail sat at 0.2 V against the diode's 0.7 V at slow_cold full-on, and drain-induced
+* barrier lowering left each tail unit 7.8 of the diode's 10 uA.
+xfeedt taildrain vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* control and dump at a quarter of their widths, for the tail's density at one unit's current
+xrepcontrol taildrain vctl tailsource vss sg13_lv_nmos w=2.5u l=0.5u
+xrepdump1 taildrain vref tailsource vss sg13_lv_nmos w=2.5u l=0.5u
+xrepdump2 taildrain vref tailsource vss sg13_lv_nmos w=2.5u l=0.5u
+xtailref tailsource vbn vss vss sg13_lv_nmos w=8u l=2u
+* The follower's gate sits one V_GS above vbn so the replica stays saturated over a tail at 0.66 V
+* at fast_hot full-on, and below the feed's limit at slow_cold. At 4 by 0.5 um the replica went into
+* triode at fast_hot (full-on 1.99 mA); at 1 by 2 um the feed ran out of headroom at slow_cold (7.8 uA).
+* Sink and 250 fF as on the lifted diode, for the same loop bandwidth.
+xliftt vdd taildrain vbn vss sg13_lv_nmos w=2u l=1u
+xliftsinkt vbn vbn vss vss sg13_lv_nmos w=8u l=2u
+xliftcapt taildrain vss cap_cmim w=12.9u l=12.9u
+xparkt vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
+xparktdrain taildrain pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * steering reference of the control stage
 * Copy the OTA load at its own current density, so the loop balances with the OTA output at its mirror
 * level. The OTA gain is only about 25, and any other level leaves a corner-dependent input offset.
-xsinkref vref vbn vss vss sg13_lv_nmos w=8u l=2u
+xsinkref vref vbnref vss vss sg13_lv_nmos w=8u l=2u
 xloadref1 vref vref sourceref1 vdd sg13_lv_pmos w=24u l=1u ng=4
 xloadref2 vref vref sourceref2 vdd sg13_lv_pmos w=24u l=1u ng=4
 xdegenref1 vdd sourceref1 vss rppd w=0.5u l=77u b=0
@@ -46,7 +67,7 @@ xdegenref2 vdd sourceref2 vss rppd w=0.5u l=77u b=0
 xcascswitch cascsupply pd vdd vdd sg13_lv_pmos w=4u l=0.13u
 xrcasc cascsupply casctop vss rppd w=0.5u l=48u b=0
 xdiodecasc vcascon vcascon casctop vdd sg13_lv_pmos w=4u l=0.13u
-xsinkcasc1 vcascon vbn vss vss sg13_lv_nmos w=8u l=2u
+xsinkcasc1 vcascon vbnref vss vss sg13_lv_nmos w=8u l=2u
 * 2 pF reservoir: the cascode gates take their charge from it at enable, so the current
 * steps on within a nanosecond and the step itself kicks the tank
 xcascres vcascon vss cap_cmim w=36.5u l=36.5u
@@ -77,7 +98,7 @@ xholdn vpre runb vctl vss sg13_lv_nmos w=2u l=0.13u
 xholdp vpre run vctl vdd sg13_lv_pmos w=4u l=0.13u
 
 * turn the preset off in run
-xpresetpassn vbn runb vbnpre vss sg13_lv_nmos w=1u l=0.13u
+xpresetpassn vbnref runb vbnpre vss sg13_lv_nmos w=1u l=0.13u
 xpresetoffn vbnpre run vss vss sg13_lv_nmos w=1u l=0.13u
 xpresetpassp vbp run vbppre vdd sg13_lv_pmos w=2u l=0.13u
 xpresetoffp vbppre runb vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -87,7 +108,7 @@ xpresetoffp vbppre runb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xparkctl vctl pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OTA tail gate, off outside run so the preset is not loaded
-xotapass vbn run vbnota vss sg13_lv_nmos w=1u l=0.13u
+xotapass vbnref run vbnota vss sg13_lv_nmos w=1u l=0.13u
 xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wake delay after power-down

@@ -485,7 +485,7 @@ extracted.
 Amplitude with a Q 6 coil at slow_cold
 --------------------------------------
 
-On the final circuit with the core extracted, the Q 6 start-up at slow_cold ends
+On the circuit of 3bdcbd7 with the core extracted, the Q 6 start-up at slow_cold ended
 at 68.8 mV against the 70 mV of the project row ``amp_q6`` (``bash .ci/run`` on a
 clean clone of 3bdcbd7, and 68.6 mV on 664275b). The control stage is then steered almost wholly into the
 mirror, the supply current still creeps up (1.09 mA at 200 ns, 1.14 mA at 460 ns)
@@ -513,14 +513,57 @@ slow_cold.
    * - 5
      - as 4, core extracted, lifted vbn diode, smaller slicer (full-on within 2 mA)
      - 68.8 mV
+   * - 6
+     - as 5, the control tail on its own reference with a replica of the control stage
+     - 76.3 mV
 
 Cause: the full-on bound is one copy of iref, so it must both cover a Q 6 coil at
-slow_cold and stay under 2 mA at fast_hot with the coil shorted. The lifted vbn
-diode removed the units' excess current at fast_hot but also a few percent at
-slow_cold, where a Q 6 coil needs nearly all of it. The row stays in
-``signoff/pending`` with its best figure on the final circuit. A bound that
-follows temperature less, for example csrc units with more headroom at the drain
-peaks of a Q 6 coil, is the next step.
+slow_cold and stay under 2 mA at fast_hot with the coil shorted. A probe of the
+full-on bench at slow_cold (schematic, device currents saved) found each tail unit
+of the control stage at 7.8 uA against the diode's 10.1 uA: the OTA's output stops
+at 0.64 V, so the tail sat at 0.20 V while the lifted diode sat at 0.71 V, and the
+kit's NMOS of 8 um by 2 um gives 24 % less current at 0.2 V than at 0.7 V at ss and
+-20 C (a DC sweep of one unit; 15 % at 4 um length). At fast_hot the tail sat at
+0.66 V against the diode's 0.55 V and took 4 % more.
+
+Fix (attempt 6, the first aimed at this row alone on the final circuit): the control
+tail takes its own reference unit, whose drain carries a quarter replica of the
+control stage (control at vctl, dump at vref, 2.5 um each), so the unit's drain
+follows the tail node in every state of the loop. A follower lifts the replica's
+drain, as on the diode that sets the other vbn units, which keep that diode. The
+follower's size sets where the replica runs out of headroom, swept with the
+full-on bench (schematic) at slow_cold and fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - M1 at full-on, slow_cold
+     - Full-on supply, fast_hot
+   * - lifted diode, as built before
+     - 0.99 mA
+     - 1.95 mA
+   * - 4 um by 0.5 um
+     - 1.25 mA
+     - 1.99 mA (replica in triode)
+   * - 2 um by 1 um (kept)
+     - 1.22 mA
+     - 1.94 mA
+   * - 1 um by 1 um
+     - 1.13 mA
+     - 1.91 mA
+   * - 1 um by 1.5 um
+     - 1.07 mA
+     - 1.90 mA
+   * - 1 um by 2 um
+     - 1.00 mA (feed without headroom)
+     - 1.89 mA
+
+With the core extracted (``signoff sim signoff/bucosc.toml BENCH --corner C``),
+the kept circuit gives Q 6 at slow_cold 76.3 mV, settled in 185 ns; Q 6 at fast_hot
+118.6 mV; the full-on current 1.39 mA at slow_cold and 1.94 mA at fast_hot; wake at
+slow_cold 187 ns and restart 116 ns. The row is met and leaves ``signoff/pending``.
+The new reference draws 20 uA more in standby and run.
 
 Mismatch run
 ------------

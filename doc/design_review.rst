@@ -191,7 +191,11 @@ the named bench at the named corner.
        2.42 mA at fast_hot, because the vbn units copied their diode at a much
        lower drain voltage and the slicer idles at its trip point. The vbn diode's
        drain is now lifted by a follower and the slicer is smaller, which gives
-       1.94, 1.51 and 1.12 mA at fast_hot, tt and slow_cold.
+       1.94, 1.51 and 1.12 mA at fast_hot, tt and slow_cold. That left the Q 6
+       start-up at slow_cold at 68.8 mV, because the control tail sat at 0.2 V
+       there; the tail now has its own reference unit under a replica of the
+       control stage, which gives 1.39 and 1.94 mA at slow_cold and fast_hot and
+       76.3 mV with Q 6 at slow_cold.
      - project row ``idd_fullon`` at every corner
    * - R20
      - The preset replica drew 60 uA in run, and the divider load drew from the

@@ -137,3 +137,35 @@ def test_excess_factor_follows_each_weight():
     assert pnoise.excess_factor((3e-21, 8e-21), (1.0, 1.0), 1e-21) == pytest.approx(11.0)
     assert pnoise.excess_factor((3e-21, 8e-21), (0.35, 0.25), 1e-21) == pytest.approx(3.05)
     assert pnoise.excess_factor((3e-21, 8e-21), (0.25, 0.35), 1e-21) == pytest.approx(3.55)
+
+
+def test_fixture_shared_with_the_start_up_benches():
+    lines, henry, ohm = pnoise.fixture_lines()
+    assert henry == pytest.approx(17.26e-9)
+    assert ohm == pytest.approx(10.8)
+    text = pnoise.fixture(1.08, 0, "1.08")
+    assert "vvdd vdd 0 {vdd} ac 1" in text
+    assert ".param vdd=1.08" in text
+    assert "noisy=0" in text and "ven en_source 0 1.08" in text
+    # the models, options and includes are the noise bench's own
+    assert not any(line.lower().startswith((".lib", ".include", ".options")) for line in text.splitlines())
+
+
+def test_fixture_without_its_coil_fails():
+    text = pnoise.FIXTURE.read_text()
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith("lcoil"))
+    with pytest.raises(SystemExit):
+        pnoise.fixture_lines(garbled)
+
+
+def test_fixture_with_a_garbled_coil_value_fails():
+    text = pnoise.FIXTURE.read_text().replace("17.26n", "17.26nh?")
+    with pytest.raises(SystemExit):
+        pnoise.fixture_lines(text)
+
+
+def test_spice_numbers_with_their_suffixes():
+    assert pnoise.si_value("17.26n") == pytest.approx(17.26e-9)
+    assert pnoise.si_value("1meg") == pytest.approx(1e6)
+    assert pnoise.si_value("10.8") == pytest.approx(10.8)
+    assert pnoise.si_value("2M") == pytest.approx(2e-3)
