@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Settling of the slicer's self-bias."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -37,25 +36,15 @@ def figures(path, clock_path, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", default=None)
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply of the run, by default $SIGNOFF_VDD")
+    parser = waveform.post_parser(__doc__)
     args = parser.parse_args()
     if args.vdd is None:
         parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
-    vdd = args.vdd
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(args.data) if args.data else folder / "slicer_in.dat"
     clock_path = path.with_name("slicer_clk.dat")
     print(f"post: reading {path} and {clock_path.name} for the slicer figures", flush=True)
-    try:
-        values = figures(path, clock_path, vdd)
-    except waveform.MeasureError as error:
-        print(f"Error: slicer figures: {error}", flush=True)
-        sys.exit(1)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    waveform.print_figures("slicer", lambda: figures(path, clock_path, args.vdd))
 
 
 if __name__ == "__main__":

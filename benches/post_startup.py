@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Figures of the start-up, restart, wake and loop-step runs."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import waveform  # noqa: E402
@@ -68,28 +65,18 @@ def figures(path, mode, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = waveform.post_parser(__doc__)
     parser.add_argument("--restart", dest="mode", action="store_const", const="restart")
     parser.add_argument("--wake", dest="mode", action="store_const", const="wake")
     parser.add_argument("--step", dest="mode", action="store_const", const="step")
-    parser.add_argument("--data", default=None)
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply of the run, by default $SIGNOFF_VDD")
     args = parser.parse_args()
     if args.vdd is None:
         parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
-    vdd = args.vdd
     mode = args.mode or "startup"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(args.data) if args.data else folder / "oscillator.dat"
     print(f"post: reading {path} for the {mode} figures", flush=True)
-    try:
-        values = figures(path, mode, vdd)
-    except waveform.MeasureError as error:
-        print(f"Error: {mode} figures: {error}", flush=True)
-        sys.exit(1)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    waveform.print_figures(mode, lambda: figures(path, mode, args.vdd))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,9 @@
 """Waveform figures of the oscillator benches."""
 
+import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -182,3 +185,23 @@ def blocks(time, value, period, start, stop):
 def block_envelope(time, value, period, start, stop):
     starts, _, swings = blocks(time, value, period, start, stop)
     return starts, swings
+
+
+def post_parser(description):
+    # Arguments shared by the benches' post-processing: a record and the run's supply
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--data", default=None)
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply of the run, by default $SIGNOFF_VDD")
+    return parser
+
+
+def print_figures(label, compute):
+    # Print each figure as "name = value", or name the failed measurement and exit 1
+    try:
+        values = compute()
+    except MeasureError as error:
+        print(f"Error: {label} figures: {error}", flush=True)
+        sys.exit(1)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

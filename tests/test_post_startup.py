@@ -86,3 +86,19 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("0 1 0 x\n")
     with pytest.raises(waveform.MeasureError):
         post_startup.figures(path, "startup", VDD)
+
+
+def test_command_prints_figures_and_fails_on_a_garbled_record(tmp_path):
+    import subprocess
+    script = Path(__file__).resolve().parents[1] / "benches" / "post_startup.py"
+    good = record(tmp_path / "oscillator.dat", idle_ua=200, run_ma=0.6)
+    done = subprocess.run([sys.executable, str(script), "--data", str(good), "--vdd", "1.2"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "idd_standby_ua = 200" in done.stdout
+    bad = tmp_path / "bad.dat"
+    bad.write_text("0 1 0 x\n")
+    done = subprocess.run([sys.executable, str(script), "--data", str(bad), "--vdd", "1.2"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "Error: startup figures" in done.stdout
