@@ -11,7 +11,9 @@ five-transistor OTA integrates their difference on its loop capacitor. The offse
 between them is n·U_T·ln 1.5 from the replica's lower current density plus 14 mV of
 rppd from the detector's own current, so the set point depends on iref only through
 the smaller, flat part. The OTA
-output steers a differential control stage whose tail is four copies of iref, and a
+output steers a differential control stage whose tail is four copies of iref, set by
+a reference unit under a quarter replica of the control stage so that the copies hold
+however low the tail node sits, and a
 fast PMOS mirror copies that bounded control current 32 times into the drain of the
 sustaining device. The loop settles where the describing function balances the tank
 loss, I_b/I_bcritmin = x·I_B0(x)/(2·I_B1(x)) with x = A/(n·U_T). A self-biased
@@ -43,7 +45,7 @@ in every testbench.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 | coil_g, coil_d | analog | coil terminals at the gate and drain ends of the tank |
-| iref | input | bias reference, 10 uA ±20 % drawn out of the pin by an external current sink (an NMOS mirror output in every testbench) |
+| iref | input | bias reference, 10 uA ±20 % drawn out of the pin by an external current sink (in every testbench a sink of exactly iref that falls to zero as the pin nears vss, with 1 Mohm and 1 pF beside it) |
 | en | input | enable, active high |
 | pd | input | power-down, active high, overrides en |
 | clk | output | sliced clock into one divider flop |
