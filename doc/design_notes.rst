@@ -458,6 +458,11 @@ estimate at fast_hot moves by about 0.3 dB, still inside the row's limit with mo
 than 1 dB of margin. The miss stays recorded here, and ``make pncheck`` fails until
 the Leeson term is corrected.
 
+Two causes are left, neither tried: the estimate takes the coil's own Q, while M1's
+output conductance also loads the tank (about 10 % lower Q would give 0.9 dB), and
+this check compares Leeson's term alone, while its oscillator, with no loop, also
+turns amplitude noise into phase through M1's nonlinear capacitances.
+
 Full-on current at fast_hot
 ---------------------------
 
@@ -569,31 +574,53 @@ Mismatch run
 ------------
 
 ``make mismatch`` runs 50 fixed-seed samples at tt and 20 at each of slow_cold and
-fast_hot on the start-up bench. It has not been run whole on the final circuit. A
-first run was stopped after 39 samples at tt because the circuit changed under it
-(the vbn diode, the slicer and the bench's sink). Those 39 samples and the nominal
-run, on the schematic core of 493eded, gave amplitudes from 99.6 mV (sample 28) to
-119.2 mV (sample 14), mean 109.9 mV and standard deviation 4.3 mV, and duty from
-49.48 % (sample 29) to 51.12 % (sample 35), standard deviation 0.37 %. The seed is
-signoff's fixed seed 1, and the sample number selects the draw.
+fast_hot on the start-up bench. The whole record was made on a clean worktree of
+37e523c, core extracted, with the three ``signoff sim`` commands of the target run
+side by side (``-j 4`` at tt, ``-j 2`` at each other corner). The seed is signoff's
+fixed seed 1, and the sample number selects the draw. Every sample started, divided
+the clock and settled. Figures are the spread of the samples, with signoff's sigma
+over them:
 
-A second run on the final circuit (``signoff sim signoff/bucosc.toml startup --corner
-tt --samples 50 -j 8``, core extracted, on 3bdcbd7) was stopped after the nominal run
-and 31 samples, because the session's time ran out. They gave amplitudes from
-97.9 mV (sample 29) to 111.7 mV (sample 11), mean 106.1 mV and standard deviation
-3.1 mV, and duty from 49.41 % (sample 30) to 51.15 % (sample 29), standard
-deviation 0.41 %. No sample was run at slow_cold or fast_hot, so the mismatch record
-the specification asks for is not complete.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude (mV)
+     - Duty (%)
+     - Settling (ns)
+   * - tt, 50 samples
+     - 96.8 (sample 34) to 112.3 (sample 11), sigma 3.25
+     - 49.74 (sample 21) to 51.69 (sample 45), sigma 0.49
+     - 104.8 to 121.6, sigma 3.9
+   * - slow_cold, 20 samples
+     - 89.5 (sample 6) to 98.7 (sample 11), sigma 2.6
+     - 48.36 (sample 20) to 52.46 (sample 11), sigma 1.36
+     - 106.9 to 149.6, sigma 10
+   * - fast_hot, 20 samples
+     - 118.1 (sample 2) to 129.3 (sample 11), sigma 3.0
+     - 49.82 (sample 19) to 51.09 (sample 16), sigma 0.42
+     - 156.2 to 169.2, sigma 3.5
+
+Every sample holds the rows amp (70 to 130 mV), duty (45 to 55 %) and settle
+(200 ns). The closest is the amplitude of fast_hot sample 11, 129.3 mV against
+130 mV, 7.3 mV above the nominal run's 122.0 mV at that corner. The duty spreads
+most at slow_cold (sigma 1.36 %); the cause was not looked into.
+
+Earlier partial runs (39 tt samples on 493eded's schematic core, 31 tt samples on
+3bdcbd7) were stopped when the circuit changed; they gave 99.6 to 119.2 mV and
+97.9 to 111.7 mV.
 
 Crossings
 ---------
 
 ``make crossings`` runs the start-up testbench (every analog block of the IP) and
-the slicer testbench at nine crossings of the ranges. The one whole run was made on
-the schematic core of 493eded, with the bench's sink an NMOS mirror, before the vbn
-diode and the slicer were changed. Every row held there. The closest were the
-amplitude at ff with the wcs passives, 1.32 V and 85 C (129.5 mV against 130 mV)
-and the settling at ss, 1.08 V and 85 C (165 ns against 200 ns).
+the slicer testbench at nine crossings of the ranges. A first whole run was made on
+the schematic core of 493eded, before the vbn diode, the slicer and the bench's sink
+were changed; every row held there, and its closest figure was the settling at ss,
+1.08 V and 85 C (165 ns against 200 ns).
+
+The run on the final circuit used the command of ``make crossings`` on a clean
+worktree of 37e523c, core extracted, beside the mismatch run. One row is missed:
 
 .. list-table::
    :header-rows: 1
@@ -601,47 +628,121 @@ and the settling at ss, 1.08 V and 85 C (165 ns against 200 ns).
    * - Crossing
      - f (GHz)
      - amp (mV)
+     - settle (ns)
+     - idd (mA)
      - Slicer duty (%)
+     - Slicer start (ns)
    * - ff, 1.08 V, 85 C
-     - 1.008
-     - 123.9
-     - 51.05
+     - 0.999
+     - 120.2
+     - 191.3
+     - 0.692
+     - 51.33
+     - 16
    * - ss, 1.08 V, 85 C
-     - 0.923
-     - 112.3
-     - 50.77
+     - 0.915
+     - 113.3
+     - **214.9 (miss)**
+     - 0.694
+     - 51.08
+     - 26
    * - ff, 1.32 V, -20 C
-     - 1.005
-     - 107.2
-     - 50.87
+     - 0.997
+     - 100.6
+     - 112.4
+     - 0.653
+     - 51.11
+     - 15
    * - tt, 1.08 V, -20 C
-     - 0.961
-     - 96.1
-     - 50.87
+     - 0.953
+     - 95.9
+     - 104.9
+     - 0.580
+     - 50.99
+     - 19
    * - tt, 1.32 V, -20 C
-     - 0.960
-     - 103.1
-     - 50.92
+     - 0.952
+     - 98.4
+     - 115.5
+     - 0.640
+     - 51.10
+     - 14
    * - tt, 1.08 V, 85 C
-     - 0.962
-     - 118.3
-     - 51.00
+     - 0.954
+     - 116.5
+     - 194.8
+     - 0.698
+     - 51.16
+     - 17
    * - tt, 1.32 V, 85 C
-     - 0.962
-     - 123.8
-     - 50.78
+     - 0.954
+     - 118.7
+     - 153.0
+     - 0.754
+     - 51.05
+     - 17
    * - ff, wcs passives, 1.32 V, 85 C
-     - 0.922
-     - 129.5
-     - 50.78
+     - 0.916
+     - 122.6
+     - 186.4
+     - 0.864
+     - 51.12
+     - 23
    * - ss, bcs passives, 1.08 V, -20 C
-     - 1.007
-     - 89.2
-     - 50.39
+     - 0.997
+     - 91.9
+     - 127.4
+     - 0.507
+     - 50.71
+     - 18
 
-A second run on the final circuit was stopped unfinished, because the liftcap of the
-vbn diode changed under it. The crossings are therefore not closed on the final
-circuit.
+Every start-up divided the clock (45 to 52 divider cycles in the last 100 ns) and
+settled before the end of the run; the amplitude stays within 91.9 to 122.6 mV.
+
+Miss: at ss, 1.08 V and 85 C the amplitude settles 214.9 ns after enable, against
+the 200 ns of the row ``settle``. The hot crossings at 1.08 V are all slow (191 and
+195 ns at ff and tt). Cause, read from the start-up record of that run: the preset
+starts the control stage at 92 % of its tail, which at 85 C is far more than the
+tank needs, so the amplitude overshoots to 210 mV by 50 ns. The loop then pulls the
+control node down at only about 0.7 V/us, from 631 to 459 mV over 250 ns, because
+the OTA's input error there (about 50 mV) is inside its linear range and it drives
+gm times that error, about 1.5 uA, into the 1.5 pF loop capacitor, not its 10 uA
+tail. The control tail now carries its full 40 uA at low supply (the fix for Q 6
+at slow_cold), and the settling here is 50 ns longer than the 165 ns of 493eded;
+how much of that the new tail reference causes was not separated.
+
+Two scratch attempts changed only the loop capacitor (in ``circuits/ota.spice`` and
+the layout script's size table, core extracted, on a worktree of d713a07):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Loop capacitor
+     - Settling at ss, 1.08 V, 85 C
+     - Loop step overshoot at tt (row at most 20 %)
+     - Q 6 at slow_cold
+   * - as built
+     - 1.5 pF
+     - 214.9 ns
+     - 1.4 %
+     - 76.3 mV, 185 ns
+   * - 1
+     - 0.75 pF
+     - 96.9 ns
+     - 25.6 % (miss)
+     - 76.3 mV, 185 ns
+   * - 2
+     - 1.1 pF
+     - 152.6 ns
+     - 9.7 %
+     - not run
+
+Attempt 2 meets both rows where it was run, but was not run at the other corners,
+over mismatch, at the other crossings or for phase noise, and the records above
+belong to the 1.5 pF circuit, so it is not taken into the design here. The case
+stays in ``signoff/pending`` as a miss with its figure, and attempt 2 is the next
+step.
 
 Wake at slow_cold after the vbn change
 --------------------------------------
@@ -657,3 +758,16 @@ were raised to 60 and 30 uA, so it pulls the control node down with 30 uA, and t
 wake delay fell from 100 to 80 kohm of rppd. Wake at slow_cold then settled in
 188 ns, at tt in 125 ns and at fast_hot in 118 ns (``signoff sim
 signoff/bucosc.toml wake restart startup_q6``, core extracted).
+
+Operating point of the wake bench
+---------------------------------
+
+Sign-off notes that the wake bench's operating point converged only by ngspice's
+transient fallback. The bench starts in power-down, where switches that are off
+leave nodes held only by leakage (for example the top of the cascode resistor,
+between its open switch and the resistor), and at slow_cold gmin and source stepping
+both fail before the transient operating point succeeds. The same happens with the
+bias block of 2e6ad88 in an operating-point run of the same deck (scratch runs of
+the slow_cold deck of the clean-clone run of d713a07, the old bias pasted in), so it
+predates the control tail's reference. The bench holds power-down for 20 ns, and
+``idd_off`` is read from 10 to 19 ns; no fix was tried.
