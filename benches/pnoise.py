@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure import waveform  # noqa: E402
+from measure import spice, waveform  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
@@ -23,15 +23,14 @@ COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold"]
 INJECTIONS = (("gate", "0 coil_g"), ("drain", "0 coil_d"), ("across", "coil_d coil_g"))
 
 FIXTURE = ROOT / "benches" / "fixture.inc"
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def si_value(text):
     # A SPICE number with its scale suffix, such as 17.26n
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip(), re.I)
-    if not match:
-        raise SystemExit(f"pnoise: {text!r} is not a number")
-    return float(match.group(1)) * SI.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return spice.value(text)
+    except ValueError as error:
+        raise SystemExit(f"pnoise: {error}") from None
 
 
 def fixture_lines(text=None):
@@ -55,15 +54,14 @@ def fixture_lines(text=None):
     return kept, coil["henry"], coil["ohm"]
 
 
-# The coil of the start-up benches, from their fixture
-_, COIL_H, COIL_OHM = fixture_lines()
+# The start-up benches' fixture and its coil, read once
+FIXTURE_LINES, COIL_H, COIL_OHM = fixture_lines()
 
 
 def fixture(vdd, noisy, enable):
     # The fixture with an AC source on the supply, the coil's noise switched, and the control pins driven
-    lines, _, _ = fixture_lines()
     out = [f".param vdd={vdd}"]
-    for line in lines:
+    for line in FIXTURE_LINES:
         word = line.split()[0].lower() if line.split() else ""
         if word == "vvdd":
             line = "vvdd vdd 0 {vdd} ac 1"
@@ -71,8 +69,6 @@ def fixture(vdd, noisy, enable):
             line = f"{line} noisy={noisy}"
         out.append(line)
     return "\n".join(out + [f"ven en_source 0 {enable}", "vpd pd_source 0 0", ""])
-
-
 
 
 def environment():

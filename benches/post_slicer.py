@@ -37,9 +37,7 @@ def figures(path, clock_path, vdd):
 
 def main():
     parser = waveform.post_parser(__doc__)
-    args = parser.parse_args()
-    if args.vdd is None:
-        parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    args = waveform.post_arguments(parser)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(args.data) if args.data else folder / "slicer_in.dat"
     clock_path = path.with_name("slicer_clk.dat")

@@ -69,9 +69,7 @@ def main():
     parser.add_argument("--restart", dest="mode", action="store_const", const="restart")
     parser.add_argument("--wake", dest="mode", action="store_const", const="wake")
     parser.add_argument("--step", dest="mode", action="store_const", const="step")
-    args = parser.parse_args()
-    if args.vdd is None:
-        parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    args = waveform.post_arguments(parser)
     mode = args.mode or "startup"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(args.data) if args.data else folder / "oscillator.dat"

@@ -2,22 +2,20 @@
 
 import argparse
 import os
-import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import spice  # noqa: E402
 
 TANK = ("coil_g", "coil_d")
-SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnum])?[a-z]*$", re.IGNORECASE)
 
 
 def femtofarads(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"unreadable capacitance {text!r}")
-    number, suffix = float(match.group(1)), (match.group(2) or "").lower()
-    if suffix == "meg":
-        return number * 1e21
-    return number * SCALE[suffix] if suffix else number * 1e15
+    try:
+        return spice.value(text, exponent=-15, unit_letters=True)
+    except ValueError:
+        raise ValueError(f"unreadable capacitance {text!r}") from None
 
 
 def cell_lines(path, cell):

@@ -196,6 +196,14 @@ def post_parser(description):
     return parser
 
 
+def post_arguments(parser):
+    # Parse the arguments; a run's figures need its supply
+    args = parser.parse_args()
+    if args.vdd is None:
+        parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    return args
+
+
 def print_figures(label, compute):
     # Print each figure as "name = value", or name the failed measurement and exit 1
     try:

@@ -102,3 +102,13 @@ def test_command_prints_figures_and_fails_on_a_garbled_record(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "Error: startup figures" in done.stdout
+
+
+def test_command_without_the_supply_fails(tmp_path, monkeypatch):
+    import subprocess
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    script = Path(__file__).resolve().parents[1] / "benches" / "post_startup.py"
+    good = record(tmp_path / "oscillator.dat", idle_ua=200, run_ma=0.6)
+    done = subprocess.run([sys.executable, str(script), "--data", str(good)], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "the supply is unknown" in done.stderr
