@@ -6,13 +6,38 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid size layout rules sim netlists check signoff table plots pncheck mismatch crossings clean
+.PHONY: all deps gmid size layout logic rules sim netlists check signoff table plots pncheck mismatch crossings flow model qsweep clean
 
-all: deps gmid size layout
+all: deps gmid size layout logic model
 
 # oscillator core GDS from the kit's PCells (KLayout's Python)
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/osc_core.py
+
+# osc_ctrl for the transistor benches: its RTL in d_cosim, its clock-pin cells in transistors
+# A netlist wholly in transistors took a start-up run from 6.5 to 22.4 minutes.
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+logic: build/logic/osc_ctrl.spice
+
+build/logic/osc_ctrl.vvp: rtl/osc_ctrl.sv
+	mkdir -p build/logic
+	printf '`timescale 1ns/1ps\n' > build/logic/timescale.v
+	iverilog -g2012 -s osc_ctrl -o $@ build/logic/timescale.v rtl/osc_ctrl.sv \
+		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v 2> build/logic/iverilog.log \
+		|| { cat build/logic/iverilog.log; exit 1; }
+
+build/logic/osc_ctrl.spice: build/logic/osc_ctrl.vvp rtl/synthesis.py rtl/spice_netlist.py
+	$(PYTHON) rtl/synthesis.py --out build/logic
+	$(PYTHON) rtl/spice_netlist.py build/logic/osc_ctrl_netlist.v --out $@ --cosim build/logic/osc_ctrl.vvp \
+		--cells $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+# envelope model, compiled by OpenVAF (the model bench compiles its own copy in its run folder)
+model: build/model/bucosc_env.osdi
+
+build/model/bucosc_env.osdi: model/bucosc_env.va
+	mkdir -p build/model
+	openvaf model/bucosc_env.va -o $@
 
 # Python packages of the scripts and tests
 # PIP_BREAK_SYSTEM_PACKAGES lets a Debian system Python take them too.
@@ -32,7 +57,7 @@ size: gmid
 	$(PYTHON) design/size.py --tables build/gmid > build/size.txt
 	cat build/size.txt
 
-sim: size
+sim: size layout logic
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 0
 
 netlists:
@@ -58,16 +83,31 @@ rules: layout
 JOBS ?= 4
 CROSSINGS := ff_1v08_hot,ss_1v08_hot,ff_1v32_cold,tt_1v08_cold,tt_1v32_cold,tt_1v08_hot,tt_1v32_hot,ff_wcs,ss_bcs
 
-mismatch: size layout
+mismatch: size layout logic
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 50 -j $(JOBS) --out build/mismatch/tt | tee build/mismatch_tt.log
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner slow_cold --samples 20 -j $(JOBS) --out build/mismatch/slow_cold | tee build/mismatch_slow_cold.log
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner fast_hot --samples 20 -j $(JOBS) --out build/mismatch/fast_hot | tee build/mismatch_fast_hot.log
 
-crossings: size layout
+crossings: size layout logic
 	$(SIGNOFF) sim design/crossings.toml startup slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 pncheck:
 	$(PYTHON) benches/pncheck.py --out build/pncheck | tee build/pncheck.log
+
+# osc_ctrl through the kit's stock flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py --out build/flow
+
+# Envelope model over coil Q and iref at each corner, parameters from the block benches there
+QSWEEP_CORNERS := tt slow_cold fast_hot
+
+# A corner that fails is logged and the others still run.
+qsweep: model layout logic
+	mkdir -p build/qsweep
+	status=0; for corner in $(QSWEEP_CORNERS); do \
+		$(SIGNOFF) sim signoff/bucosc.toml model --corner $$corner --out build/qsweep/$$corner | tee build/qsweep/$$corner.log || status=1; \
+		$(PYTHON) benches/model.py --qsweep build/qsweep/$$corner/spec/model/$$corner --out build/qsweep/$$corner/sweep | tee -a build/qsweep/$$corner.log || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

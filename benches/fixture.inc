@@ -34,10 +34,10 @@ csink iref 0 1p
 ren en_source en 1k
 rpd pd_source pd 1k
 
-xdut vdd 0 coil_g coil_d iref en pd clk bucosc
+xdut vdd 0 coil_g coil_d iref en pd clk ready bucosc
 
 * Divider load, one flop as a divide-by-two on its own supply, so i(vvdd) is the IP's own current
 vdivider vdd_divider 0 {vdd}
 xdivider divq divqn clk divqn vdd_divider vdd_divider 0 sg13g2_dfrbp_1
 
-.save v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail)
+.save v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(ready)

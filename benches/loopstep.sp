@@ -13,6 +13,6 @@ xloss loss_node coil_d 0 rppd w=1u l=12u b=0
 .control
 set num_threads=1
 tran 5p 480n
-wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail)
+wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(ready)
 .endc
 .end

@@ -5,10 +5,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import waveform  # noqa: E402
 
-COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail"]
+COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail", "ready"]
 WINDOW = 100e-9
 IDLE = (10e-9, 19e-9)
 
@@ -61,7 +63,27 @@ def figures(path, mode, vdd):
         settle, settled = waveform.settle_or_end(starts, envelope, final, 0.1 * final, events["release"])
         out["settle_ns"] = settle * 1e9
         out["settled"] = int(settled)
+
+        # Time ready from the release, and its lead over the settled amplitude
+        # A ready that is high at the release, or never rises, gives no figure, so its rows fail.
+        ready = ready_time(time, data["ready"], events["release"], vdd)
+        if ready is None:
+            print(f"post: ready does not rise after the release at {events['release'] * 1e9:g} ns", flush=True)
+        else:
+            out["ready_ns"] = ready * 1e9
+            out["ready_lead_ns"] = (ready - settle) * 1e9
     return out
+
+
+def ready_time(time, ready, release, vdd):
+    # Time from the release to the first rise of ready, or None if it is high then or never rises
+    after = time >= release
+    if not np.any(after):
+        raise waveform.MeasureError("the record ends before the release")
+    if ready[after][0] > vdd / 2:
+        return None
+    rises = waveform.crossings(time[after], ready[after], vdd / 2, rising=True)
+    return float(rises[0] - release) if len(rises) else None
 
 
 def main():

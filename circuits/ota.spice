@@ -21,6 +21,7 @@ xdegenp vdd sourcep vss rppd w=0.5u l=77u b=0
 xdegenm vdd sourcem vss rppd w=0.5u l=77u b=0
 
 * loop capacitor
-* 1.5 pF: 12% overshoot after a step of tank loss at tt
-xcc out vss cap_cmim w=31.6u l=31.6u
+* 1.1 pF: 10% overshoot after a step of tank loss at tt. With 1.5 pF the loop took 215 ns to
+* pull back the preset's overshoot at ss, 1.08 V and 85 C.
+xcc out vss cap_cmim w=27.1u l=27.1u
 .ends

@@ -579,7 +579,10 @@ fast_hot on the start-up bench. The whole record was made on a clean worktree of
 side by side (``-j 4`` at tt, ``-j 2`` at each other corner). The seed is signoff's
 fixed seed 1, and the sample number selects the draw. Every sample started, divided
 the clock and settled. Figures are the spread of the samples, with signoff's sigma
-over them:
+over them. The record belongs to the 1.5 pF loop capacitor and was not run again
+after the change to 1.1 pF (section Crossings); the capacitor sits outside the
+matched devices, and the ten samples of every sign-off run cover the final circuit
+at tt.
 
 .. list-table::
    :header-rows: 1
@@ -737,12 +740,114 @@ the layout script's size table, core extracted, on a worktree of d713a07):
      - 152.6 ns
      - 9.7 %
      - not run
+   * - 3
+     - 1.1 pF
+     - 152.6 ns
+     - 9.7 %
+     - 76.3 mV, 185 ns
 
-Attempt 2 meets both rows where it was run, but was not run at the other corners,
-over mismatch, at the other crossings or for phase noise, and the records above
-belong to the 1.5 pF circuit, so it is not taken into the design here. The case
-stays in ``signoff/pending`` as a miss with its figure, and attempt 2 is the next
-step.
+Attempt 3 ran the 1.1 pF circuit of attempt 2 further, on a worktree of d87f608
+(``signoff sim`` with ``--samples 0``, core extracted). The loop step overshoots by
+9.7 % at tt, 8.4 % at slow_cold and 4.1 % at fast_hot. The other hot crossings at
+1.08 V settle in 136.2 ns (ff) and 139.3 ns (tt), against 191 and 195 ns with 1.5 pF.
+The phase-noise estimate at fast_hot reads -107.74 dBc/Hz (-107.80 with 1.5 pF),
+because the bias term at 1 MHz barely moves. The loop capacitor is now 1.1 pF
+(27.1 um square), the drawn core passes DRC, LVS and its wiring row with it, and
+the crossings below were run again on the final circuit.
+
+The whole run was made again once the loop capacitor was 1.1 pF and osc_ctrl had
+joined the top level (``make crossings JOBS=3`` on the working tree of the change
+that added osc_ctrl, before its commit, with the circuits, decks and layout script
+that it commits, core extracted). Every row held. The settling at ss, 1.08 V and
+85 C is 152.6 ns, and every ready rose after the amplitude had settled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f (GHz)
+     - amp (mV)
+     - settle (ns)
+     - ready (ns)
+     - idd (mA)
+     - Slicer duty (%)
+     - Slicer start (ns)
+   * - ff, 1.08 V, 85 C
+     - 0.999
+     - 120.2
+     - 136.2
+     - 271.3
+     - 0.742
+     - 51.33
+     - 16
+   * - ss, 1.08 V, 85 C
+     - 0.915
+     - 113.2
+     - 152.6
+     - 301.5
+     - 0.737
+     - 51.08
+     - 26
+   * - ff, 1.32 V, -20 C
+     - 0.997
+     - 100.6
+     - 138.5
+     - 269.2
+     - 0.715
+     - 51.11
+     - 15
+   * - tt, 1.08 V, -20 C
+     - 0.953
+     - 95.9
+     - 119.6
+     - 286.4
+     - 0.627
+     - 50.99
+     - 19
+   * - tt, 1.32 V, -20 C
+     - 0.952
+     - 98.3
+     - 140.7
+     - 282.0
+     - 0.698
+     - 51.10
+     - 14
+   * - tt, 1.08 V, 85 C
+     - 0.954
+     - 116.4
+     - 139.3
+     - 286.6
+     - 0.745
+     - 51.16
+     - 17
+   * - tt, 1.32 V, 85 C
+     - 0.954
+     - 118.7
+     - 106.8
+     - 283.3
+     - 0.813
+     - 51.05
+     - 17
+   * - ff, wcs passives, 1.2 V, 27 C
+     - 0.916
+     - 122.6
+     - 130.7
+     - 297.8
+     - 0.922
+     - 51.12
+     - 23
+   * - ss, bcs passives, 1.2 V, 27 C
+     - 0.997
+     - 91.9
+     - 96.3
+     - 280.9
+     - 0.554
+     - 50.83
+     - 18
+
+The supply current there includes osc_ctrl, whose divider flop runs at clk after
+ready. The 0.7 mA stretch row is missed at six of the nine crossings (up to
+0.922 mA at ff with wcs passives), where it gates nothing.
 
 Wake at slow_cold after the vbn change
 --------------------------------------
@@ -771,3 +876,322 @@ bias block of 2e6ad88 in an operating-point run of the same deck (scratch runs o
 the slow_cold deck of the clean-clone run of d713a07, the old bias pasted in), so it
 predates the control tail's reference. The bench holds power-down for 20 ns, and
 ``idd_off`` is read from 10 to 19 ns; no fix was tried.
+
+osc_ctrl in transistors was too slow
+-------------------------------------
+
+The first start-up run with osc_ctrl as its synthesised netlist on the kit's
+standard-cell SPICE (33 cells, about 600 MOSFETs) took 22.4 minutes at tt, where
+the same deck without it took 6.5 minutes on the same loaded machine. The cells
+roughly tripled the devices of the deck, and every start-up bench of a sign-off run
+carries the top level.
+
+Fix: ``make logic`` writes osc_ctrl for the transistor benches as its RTL in
+ngspice's d_cosim (Icarus), with every cell that is clocked from clk up to the clock
+gate, and the gates that feed them, in transistors (``rtl/spice_netlist.py
+--cosim``). clk then carries the real load of the divider flop, and the supply
+carries the current of the cells that keep toggling after ready. The bridge into
+d_cosim reads each input at vdd/2 with no band between the levels, because a band
+made Icarus see two rising edges (0 to x, then x to 1) for every clock edge. In a
+scratch deck of osc_ctrl alone on a 0.95 GHz clock, ready rose at 311.0 ns for a
+clock starting at 40 ns, which is 259 edges.
+
+osc_ctrl left unknown at power-up
+---------------------------------
+
+The reset test found ready unknown whenever en was high and pd low from time 0,
+with clk low, high or toggling, in the RTL and in the gate-level netlist. osc_ctrl
+has no reset of its own, so a supply ramp with en already high would leave ready at
+random, possibly high before any clock.
+
+Fix: in the top level, osc_ctrl takes its en from the bias block's run, which is the
+en pin ANDed with the wake delay. The wake capacitor starts discharged at power-up,
+so run is low for the wake time whatever the en pin does. The reset test keeps the
+cases that never clear the block, and the logic bench prints them as
+``unknown_outputs_uncleared`` (6, three clock states in each of the RTL and the
+gate-level netlist), a listed miss that no row judges. ``unknown_outputs`` counts
+the outputs that are unknown after a clear (0).
+
+Clock gate on clk missed timing
+-------------------------------
+
+To stop the divider flop after ready as well, a scratch version put the clock gate
+on clk itself. The stock flow then gave -0.365 ns of setup slack at the slow corner
+on the gate's enable: ready leaves its register 1.10 ns after the clk edge that
+clocks the divider (gate, divider, half-rate buffer, register), and must reach the
+gate's latch 0.78 ns after that edge.
+
+Fix: the gate stays on the half-rate clock, in front of the counter. The divider
+flop keeps toggling at clk after ready. The synchroniser of the clear moved behind
+the gate, onto the falling edge of the counter's clock, so it stops with the
+counter. In the scratch deck above, osc_ctrl drew 74 uA after ready with the
+synchroniser on the ungated half-rate clock and 47.6 uA behind the gate, against
+the 20 uA of the plan's budget. The flow then gave 0.070 ns of slack at slow and
+0.117 ns at fast (``python3 benches/flow.py --out build/flow``), the worst path being
+the recovery of the counter's clear.
+
+Envelope model
+--------------
+
+The envelope model ``model/bucosc_env.va`` carries the gate amplitude A and the
+loop's control voltage as two node potentials. ``make model`` compiles it with
+OpenVAF into ``build/model/bucosc_env.osdi``, and the ``model`` bench compiles its
+own copy into the run folder. The model reads the enable pin as a voltage and takes
+the coil Q as the parameter ``q``. Every other parameter comes from the block
+benches at the same corner and iref, and ``$SIGNOFF_DIR/parameters.txt`` keeps them
+with the corner.
+
+The model solves these equations, where U_T follows the simulator's temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+   * - Tank envelope
+     - tau_env dA/dt = A (I_b 2 I_1(x) / (x I_0(x)) / I_bcrit(Q) - 1), with
+       x = A / (n U_T), plus a kick of 1 mV at enable
+   * - Critical current
+     - I_bcrit(Q) = c_0 + c_1 (10/Q) + c_2 (10/Q)^2
+   * - Slope factor of M1
+     - n = n_0 + n_slope ln(I_bcrit / 250 uA)
+   * - Detector against replica
+     - v_in = V_off - n_p U_T ln I_0(k A / (n_p U_T))
+   * - OTA into the loop capacitor
+     - C_loop dv_ctl/dt = I_ota tanh(g_m v_in / I_ota) - (v_ctl - V_ota) / r_ota
+   * - Control stage and mirror
+     - I_b = I_keep + I_full / (1 + m exp(-(v_ctl - v_ref) / (n_c U_T)))
+
+At balance the first line is the weak-inversion describing function
+I_b/I_bcritmin = x I_B0(x) / (2 I_B1(x)) of the course notes "Low-power Radio Design
+for the IoT" (C. Enz), 10.1 Basic Oscillators, section Bias Current versus Amplitude.
+The Bessel functions use the polynomial approximations of Abramowitz and Stegun
+(9.8.1 to 9.8.4), which the bench's own fits use too. The logistic steering law
+bounds I_b at the full-on current, which is the tail times the mirror gain. In
+standby the control node is pulled to the preset level through 20 kohm, and the
+kick of 1 mV stands in for the step that en gives the tank. Neither figure is
+fitted, and both act only on the start-up.
+
+Block benches
+~~~~~~~~~~~~~
+
+The bench runs these block benches through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block bench
+     - View
+     - Parameters
+   * - M1 at DC, gate from 0 to 0.9 V, drain from 0.15 to 0.8 V, control node low
+     - drawn core
+     - n_0, n_slope, from the fundamental and DC of the drain current under a gate
+       sine with the drain at the gate's DC, as the coil holds it
+   * - Gate admittance, AC, coils of Q 6, 8, 10 and 15, M1 fed by a current source
+       with csrc off at its cascodes
+     - drawn core, bias, slicer, C3, divider load
+     - I_bcrit at each Q (c_0, c_1, c_2), tau_env from the growth rate, f0
+   * - Detector, coil_g driven by a sine at f0 through 10 ohm, eight amplitudes
+       from 0 to 180 mV
+     - drawn core with bias
+     - k, n_p, V_off
+   * - OTA at DC, input and output swept
+     - schematic ``ota``
+     - g_m, I_ota, r_ota, V_ota (output level at zero input)
+   * - Control node held at vref, AC at 1 MHz, in the gate admittance bench
+     - drawn core
+     - C_loop
+   * - Source at DC, control voltage swept, into a schematic M1 through 10.8 ohm
+     - schematic ``csrc`` with bias
+     - I_keep, I_full, m, n_c, mirror gain, v_ref, preset level
+
+Two checks guard the fits. The critical-current law
+from Q 6, 10 and 15 must predict Q 8 within 5 %, and n must meet M1's balance
+within 3 % rms. The detector law must fit within 1.5 mV rms. The bench then runs
+the model from en rising for 1 us at Q 6, 10 and 15, and the whole IP in the
+start-up fixture for 300 ns at Q 10, reading the gate amplitude over the last
+100 ns. It prints ``amp_err_pct``, ``amp_q6_mv`` and ``amp_q15_mv`` for the
+specification's rows, and every parameter as an extra figure.
+
+M1 runs in moderate inversion, so a single n cannot hold across the coils. With
+one n for Q 6, 10 and 15 the describing function missed M1's balance by 8 % rms
+at tt, while n per coil fits within 1 %. The fitted n rises from about 1.5 at Q 15
+to 2.15 at Q 6, in proportion to the log of the critical current. The critical
+current is not linear in 1/Q either (614, 354, 246 and 144 uA at Q 6, 8, 10 and 15
+at tt), because M1's gds grows with its current. The effective Gmcrit at Q 10 is
+5.2 mA/V at tt, 5.5 mA/V at slow_cold and 5.0 mA/V at fast_hot.
+
+Results
+~~~~~~~
+
+You can run the bench at one corner with ``signoff sim signoff/bucosc.toml model
+--corner tt --out build/sim/model``. The run below (``--corner
+tt,slow_cold,fast_hot -j 1``) took 17 minutes, mostly for the transistor transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, Q 10
+     - Model, Q 10
+     - amp_err_pct
+     - Model, Q 6
+     - Model, Q 15
+     - Model I_b, Q 10
+     - C_loop
+   * - tt
+     - 106.3 mV
+     - 107.1 mV
+     - 0.70 %
+     - 103.9 mV
+     - 108.3 mV
+     - 389 uA
+     - 1.16 pF
+   * - slow_cold
+     - 93.7 mV
+     - 94.0 mV
+     - 0.36 %
+     - 88.8 mV
+     - 96.3 mV
+     - 353 uA
+     - 1.15 pF
+   * - fast_hot
+     - 122.0 mV
+     - 122.9 mV
+     - 0.71 %
+     - 120.1 mV
+     - 124.1 mV
+     - 417 uA
+     - 1.06 pF
+
+The transistor figures come from the extracted core with the bias block and slicer
+as schematics. The model was compared with the transistors at Q 10 only. Its
+amplitude is set mostly by the detector law, because the OTA's gain of 20 to 53
+leaves less than 2 mV at its input.
+
+C_loop reads 1.06 to 1.16 pF against the drawn 1.1 pF, with the control device's
+gate and the OTA's output on the same node.
+
+The start-up shape is not compared. The model has no clipping, so from the preset
+current it overshoots to more than 300 mV at Q 10 before the loop pulls it back.
+tau_env is the mean of the three coils (4.4 to 6.3 ns), and the OTA tail from the
+tanh fit reads 6 to 15 uA against the drawn 10 uA, because the input sweep of
+±0.3 V does not reach full steering.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/doubled_detector_offset.patch`` draws the detector's offset
+resistor 1 um wide instead of 2 um, in the schematic and in the layout alike.
+Applied to a scratch copy with ``make layout`` (before the loop capacitor changed
+from 1.5 to 1.1 pF), the model bench at fast_hot read a
+detector offset of 49.2 mV against 34.6 mV, and model amplitudes of 146.1, 148.9
+and 150.0 mV at Q 6, 10 and 15, so ``model_q6`` and ``model_q15`` fail. The
+transistors followed at 149.9 mV, so ``model_agree`` still holds (0.70 %).
+
+Coil Q and iref sweep
+~~~~~~~~~~~~~~~~~~~~~
+
+``make qsweep`` runs the ``model`` bench at tt, slow_cold and fast_hot through
+signoff, then ``benches/model.py --qsweep`` on each run folder. The sweep repeats
+the block benches with iref at 8, 10 and 12 uA and runs the model at Q 6 to 15 in
+steps of 1. It writes ``qsweep.csv`` beside the runs.
+
+The table gives the model's steady gate amplitude. Every figure is from the model,
+with parameters from the block benches on the drawn core of the corner runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref
+     - Q 6
+     - Q 8
+     - Q 10
+     - Q 12
+     - Q 15
+   * - tt
+     - 8 uA
+     - 95.0 mV
+     - 97.3 mV
+     - 98.3 mV
+     - 98.9 mV
+     - 99.5 mV
+   * - tt
+     - 10 uA
+     - 103.9 mV
+     - 106.0 mV
+     - 107.1 mV
+     - 107.7 mV
+     - 108.3 mV
+   * - tt
+     - 12 uA
+     - 112.3 mV
+     - 114.5 mV
+     - 115.6 mV
+     - 116.4 mV
+     - 117.0 mV
+   * - slow_cold
+     - 8 uA
+     - 82.2 mV
+     - 84.4 mV
+     - 85.6 mV
+     - 86.2 mV
+     - 86.8 mV
+   * - slow_cold
+     - 10 uA
+     - 88.8 mV
+     - 92.2 mV
+     - 94.0 mV
+     - 95.2 mV
+     - 96.3 mV
+   * - slow_cold
+     - 12 uA
+     - 56.9 mV
+     - 81.9 mV
+     - 94.9 mV
+     - 103.1 mV
+     - 110.4 mV
+   * - fast_hot
+     - 8 uA
+     - 111.4 mV
+     - 113.4 mV
+     - 114.4 mV
+     - 115.0 mV
+     - 115.6 mV
+   * - fast_hot
+     - 10 uA
+     - 120.1 mV
+     - 121.9 mV
+     - 122.9 mV
+     - 123.5 mV
+     - 124.1 mV
+   * - fast_hot
+     - 12 uA
+     - 128.3 mV
+     - 130.1 mV
+     - 131.1 mV
+     - 131.8 mV
+     - 132.4 mV
+
+The model reaches 70 to 130 mV over Q 6 to 15 at every corner with iref at 8 and
+10 uA. It misses the specification's gate amplitude range in two places:
+
+- At fast_hot with iref at 12 uA it reads 130.1 to 132.4 mV from Q 8 up, because
+  the detector offset's flat part follows iref.
+- At slow_cold with iref at 12 uA it reads 56.9 mV at Q 6 and 71.9 mV at Q 7. The
+  replica sits at 0.757 V with a 1.08 V supply, so the input device on the OTA's
+  output side runs in triode near the output's balance level. The OTA's gain falls
+  to 2.4 (r_ota 99 kohm), the control node cannot rise far enough, and I_b stops at
+  670 uA, where M1's balance instead of the detector sets the amplitude.
+
+The transistors were not run at these points, and the iref tolerance is held at
+tt alone in the specification's rows, so the slow_cold case is a model figure
+that a start-up run at slow_cold, Q 6 and iref 12 uA must confirm or clear.
+The OTA model is linear about its output level at zero input, which it leaves in
+this case, so its gain there is uncertain.
+
+The sweep ran on the corner runs made before the loop capacitor changed from 1.5
+to 1.1 pF, with C_loop then fixed at 1.5 pF in the bench. C_loop does not enter
+the steady amplitude.

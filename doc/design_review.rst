@@ -69,20 +69,25 @@ the named bench at the named corner.
    * - R7
      - A free-running osc_ctrl counter draws about 175 uA.
      - minor
-     - The counter's clock is to be gated once ready is set. osc_ctrl is not built
-       yet.
-     - open, listed
+     - An sg13g2_lgcp_1 stops the counter's clock, and the clear's synchroniser
+       behind it, once ready is set. The divider flop keeps running at clk, because a
+       gate on clk missed timing at the slow corner. osc_ctrl draws about 48 uA after
+       ready in a scratch deck, against 20 uA in the plan.
+     - ``startup.idd_ma`` at tt, measured after ready, and the design notes
    * - R8
      - A whole sign-off run is long on two cores.
      - minor
      - Benches start at 20 ns and last 480 ns, and the circuit fault is aimed at
-       the short slicer bench.
+       the short slicer bench. osc_ctrl runs as its RTL in d_cosim with its clocked
+       cells in transistors, because the whole netlist in transistors took a start-up
+       run from 6.5 to 22.4 minutes.
      - the measured run time in the README
    * - R9
      - The envelope model cannot start from zero amplitude.
      - minor
-     - A seed term in the model. The model is not built yet.
-     - open, listed
+     - A seed term in the model: the enable step lifts the amplitude by a fixed
+       1 mV kick, as the reservoir's current step kicks the tank.
+     - ``model.amp_q6_mv`` and ``model.amp_q15_mv``, started from zero at each corner
    * - R10
      - Long-channel V_T0 puts every DC level of M1 about 0.2 V too low.
      - serious

@@ -41,7 +41,7 @@ SIZES = {
     "loadp": ("pmos", 24, 1, 4),
     "loadm": ("pmos", 24, 1, 4),
     "degen": ("rppd", 0.5, 77),
-    "cc": ("cmim", 31.6, 31.6),
+    "cc": ("cmim", 27.1, 27.1),
 }
 UNITS = 32
 REPLICAS = 3

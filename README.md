@@ -17,7 +17,12 @@ however low the tail node sits, and a
 fast PMOS mirror copies that bounded control current 32 times into the drain of the
 sustaining device. The loop settles where the describing function balances the tank
 loss, I_b/I_bcritmin = x·I_B0(x)/(2·I_B1(x)) with x = A/(n·U_T). A self-biased
-slicer on the gate node turns the tank voltage into a CMOS clock for the divider.
+slicer on the gate node turns the tank voltage into a CMOS clock for the divider, and
+osc_ctrl, a small block of the kit's standard cells, raises ready 256 clock edges after
+enable, once the amplitude has settled.
+
+The datasheet (`doc/datasheet.rst`) is the user guide: pins, modes, operating
+conditions, start-up and every result with the run that made it.
 
 The coil (17.26 nH, 10.8 ohm series, Q = 10) stays off chip and is a lumped model
 in every testbench.
@@ -36,7 +41,7 @@ in every testbench.
                |                             ^ preset, vref, vcasc, vbn, vbp
   slicer <-----+                             |
     |                                      bias <--- iref, en, pd
-    +--> clk --> divider
+    +--> clk --> divider, osc_ctrl --> ready
 ```
 
 ## Ports
@@ -49,15 +54,18 @@ in every testbench.
 | en | input | enable, active high |
 | pd | input | power-down, active high, overrides en |
 | clk | output | sliced clock into one divider flop |
+| ready | output | clock qualified, high from 256 rising clk edges after run until en falls or pd rises |
 
 | pd | en | State | Behaviour |
 |---|---|---|---|
-| 1 | x | off | every branch off, iref pin released, csrc cascodes at vdd, clk low |
-| 0 | 0 | standby | bias and preset on, csrc off at its cascode gate, control node held at the preset, slicer off, clk low |
-| 0 | 1 | run | preset released, oscillator, loop and slicer on |
+| 1 | x | off | every branch off, iref pin released, csrc cascodes at vdd, clk and ready low |
+| 0 | 0 | standby | bias and preset on, csrc off at its cascode gate, control node held at the preset, slicer off, clk and ready low |
+| 0 | 1 | run | preset released, oscillator, loop and slicer on, ready after 256 clk edges |
 
 After pd falls, the bias block holds standby for a wake time of about 55 ns, so a
 part that leaves power-down with en already high still starts from the preset.
+osc_ctrl takes its enable from the same wake-delayed run, which holds it clear at
+power-up whatever the en pin does.
 
 ## Results
 
@@ -149,6 +157,24 @@ the held circuit. It prints each term. `make pncheck` compares the Leeson term w
 long transients that carry seeded noise, and found it 0.9 to 1.5 dB optimistic (see
 the design notes).
 
+osc_ctrl (`rtl/osc_ctrl.sv`) divides clk by two in one flop and counts 128
+half-rate edges behind an sg13g2_lgcp_1 clock gate, which shuts once ready is set.
+en low or pd high clears it at once, and the release of the clear is synchronised by
+two flops. The logic bench runs a self-checking Icarus testbench around a model of
+the oscillator's clock (start-up delay, runt pulses at enable, 0.85 to 1.15 GHz) and
+a reset test, each on the RTL and on its Yosys netlist. The flow bench takes the RTL
+through the kit's stock OpenROAD flow (`flow/osc_ctrl/`) with a 0.87 ns clock, and
+times the routed block at the slow and fast Liberty corners with a 5 % derate. In the
+transistor benches osc_ctrl runs as its RTL in ngspice's d_cosim, with the cells on
+its clock up to the clock gate in transistors, because the whole netlist in
+transistors made a start-up run more than three times as long.
+
+The envelope model (`model/bucosc_env.va`, compiled by OpenVAF) follows the gate
+amplitude through the describing function, the detector law, the OTA and the
+bounded control stage. The model bench fits its parameters to block benches at each
+corner, runs it at coil Q of 6, 10 and 15, and compares it at Q 10 with the
+transistor oscillator of the same corner.
+
 Figures that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their best figure and reason. The design notes
 (`doc/design_notes.rst`) keep each failure met while building, and the review table
@@ -156,8 +182,10 @@ Figures that are not met yet, and parts that are not built yet, are listed in
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic and Netgen,
-Python 3, and `signoff`, the project's sign-off command. Two commands do all the set-up
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice (with d_cosim and its Icarus
+shim), KLayout, Magic, Netgen, Yosys, Icarus Verilog, OpenVAF, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Python 3, and `signoff`, the project's
+sign-off command. Two commands do all the set-up
 and checking, and both install the Python packages of `requirements.txt` first:
 
 ```
@@ -196,5 +224,8 @@ targets, with their results in the design notes: `make pncheck`, `make mismatch`
 | `benches/` | ngspice testbenches and the scripts that read their waveforms |
 | `measure/` | waveform measurements shared by the scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests, and deliberate test bugs under `tests/faults/` |
+| `rtl/` | osc_ctrl in SystemVerilog, its synthesis script and the netlist writer for the transistor benches |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for osc_ctrl |
+| `model/` | the envelope model of the regulated amplitude in Verilog-A |
+| `tests/` | tests, the logic testbenches under `tests/logic/`, and deliberate test bugs under `tests/faults/` |
 | `doc/` | design review, design notes and the results-table generator |
