@@ -12,13 +12,12 @@ from measure import waveform  # noqa: E402
 
 COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail", "ready"]
 WINDOW = 100e-9
-IDLE = (10e-9, 19e-9)
 
-# Event times, as the decks set them
+# Event times and idle windows, as the decks set them
 EVENTS = {
-    "startup": {"release": 20e-9},
+    "startup": {"release": 20e-9, "idle": (10e-9, 19e-9)},
     "restart": {"release": 300e-9},
-    "wake": {"release": 20e-9},
+    "wake": {"release": 120e-9, "idle": (100e-9, 119e-9)},
     "step": {"release": 20e-9, "step": 250e-9},
 }
 
@@ -51,7 +50,7 @@ def figures(path, mode, vdd):
     # Take the idle current before the release: standby in startup, power-down in wake
     idle = {"startup": "idd_standby_ua", "wake": "idd_off_ua"}.get(mode)
     if idle:
-        part_time, part_supply = waveform.window(time, data["supply"], *IDLE)
+        part_time, part_supply = waveform.window(time, data["supply"], *events["idle"])
         out[idle] = abs(waveform.mean_over(part_time, part_supply)) * 1e6
 
     # Follow the envelope from the release

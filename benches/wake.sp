@@ -1,13 +1,15 @@
 * bucosc wake from power-down with enable high
 .include fixture.inc
 
-* Enable high from the start, power-down released at 20 ns
-ven en_source 0 {vdd}
-vpd pd_source 0 pulse({vdd} 0 20n 1n 1n 1 2)
+* Standby at first, power-down from 2 ns, enable from 5 ns, power-down released at 120 ns
+* The bench starts in standby because at slow_cold ngspice finds no operating point in power-down,
+* where nodes behind open switches are held by leakage alone.
+ven en_source 0 pwl(0 0 5n 0 6n {vdd})
+vpd pd_source 0 pwl(0 0 2n 0 3n {vdd} 120n {vdd} 121n 0)
 
 .control
 set num_threads=1
-tran 5p 480n
+tran 5p 580n
 wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(ready)
 .endc
 .end

@@ -1099,7 +1099,10 @@ the block benches with iref at 8, 10 and 12 uA and runs the model at Q 6 to 15 i
 steps of 1. It writes ``qsweep.csv`` beside the runs.
 
 The table gives the model's steady gate amplitude. Every figure is from the model,
-with parameters from the block benches on the drawn core of the corner runs above.
+with parameters from the block benches on the drawn core. ``make qsweep`` was not
+run as one command: its second step (``python3 benches/model.py --qsweep RUN --out
+OUT``) was run by hand on a model run at each corner made before the loop capacitor
+changed to 1.1 pF.
 
 .. list-table::
    :header-rows: 1
@@ -1186,12 +1189,42 @@ The model reaches 70 to 130 mV over Q 6 to 15 at every corner with iref at 8 and
   to 2.4 (r_ota 99 kohm), the control node cannot rise far enough, and I_b stops at
   670 uA, where M1's balance instead of the detector sets the amplitude.
 
-The transistors were not run at these points, and the iref tolerance is held at
-tt alone in the specification's rows, so the slow_cold case is a model figure
-that a start-up run at slow_cold, Q 6 and iref 12 uA must confirm or clear.
-The OTA model is linear about its output level at zero input, which it leaves in
-this case, so its gain there is uncertain.
+The iref tolerance is held at tt alone in the specification's rows, so the
+slow_cold case was run once on the transistors (``signoff sim signoff/bucosc.toml
+startup_q6 --corner slow_cold --at iref=12u``, core extracted, 1.1 pF loop
+capacitor). The oscillator reached 72.2 mV, so the model reads 21 % low there,
+because its OTA is linear about the output level at zero input, which the loop
+leaves in this case. The run missed the settling row instead: 271.4 ns against
+200 ns, with 1.10 mA of supply current and the control node 199 mV from its range
+end, so the loop there runs close to its full-on bound and the amplitude grows on
+little excess gain. ready still rose 33.7 ns after the amplitude settled. The case
+is listed in ``signoff/pending``, and no fix was tried.
+
+The fast_hot case was run the same way at Q 15 (``signoff sim
+signoff/bucosc.toml startup_q15 --corner fast_hot --at iref=12u``). The oscillator
+reached 132.2 mV against the model's 132.4 mV, over the 130 mV top of the gate
+amplitude range, and settled in 181.1 ns. The flat part of the detector offset is
+the detector's own current in rppd, so it follows iref. This case is listed in
+``signoff/pending`` too, and no fix was tried.
 
 The sweep ran on the corner runs made before the loop capacitor changed from 1.5
 to 1.1 pF, with C_loop then fixed at 1.5 pF in the bench. C_loop does not enter
 the steady amplitude.
+
+Co-simulated osc_ctrl and the pushing and wake benches
+------------------------------------------------------
+
+The first clean-clone run with osc_ctrl in d_cosim (``bash .ci/run`` on e71cba1)
+lost two figures. The pushing deck ran its two supplies in one ngspice session with
+``alterparam`` and ``reset``, and the reset loaded osc_ctrl's compiled RTL a second
+time, which the Icarus shim refused (no inputs and no outputs on the second load).
+The wake bench started in power-down, where ngspice had found the operating point
+at slow_cold only through its transient fallback. With osc_ctrl's cells in the deck
+that fallback failed too (NaN on every node), and the run gave no figure.
+
+Fix: the pushing bench is a command (``benches/pushing.py``) that runs each supply
+in its own ngspice, with the deck of the noise bench's running transient. The wake
+bench starts in standby, where the operating point converges at once, takes
+power-down at 2 ns and en at 5 ns, reads the power-down current from 100 to 119 ns
+and releases power-down at 120 ns. A scratch run of that sequence at slow_cold
+found its operating point with no stepping.

@@ -45,7 +45,7 @@ def test_standby_current_from_before_the_release(tmp_path):
 
 
 def test_power_down_current_in_the_wake_mode(tmp_path):
-    path = record(tmp_path / "oscillator.dat", idle_ua=0.05, run_ma=0.6)
+    path = record(tmp_path / "oscillator.dat", idle_ua=0.05, run_ma=0.6, release=post_startup.EVENTS["wake"]["release"])
     out = post_startup.figures(path, "wake", VDD)
     assert out["idd_off_ua"] == pytest.approx(0.05, rel=0.01)
     assert "idd_standby_ua" not in out

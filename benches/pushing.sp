@@ -1,19 +1,0 @@
-* bucosc frequency pushing over the supply range
-.include fixture.inc
-
-* Enable at 20 ns, power-down held low
-ven en_source 0 pulse(0 {vdd} 20n 1n 1n 1 2)
-vpd pd_source 0 0
-
-.control
-set num_threads=1
-alterparam vdd=1.08
-reset
-tran 5p 400n
-wrdata low.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl)
-alterparam vdd=1.32
-reset
-tran 5p 400n
-wrdata high.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl)
-.endc
-.end
