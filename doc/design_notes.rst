@@ -1189,6 +1189,10 @@ The model reaches 70 to 130 mV over Q 6 to 15 at every corner with iref at 8 and
   to 2.4 (r_ota 99 kohm), the control node cannot rise far enough, and I_b stops at
   670 uA, where M1's balance instead of the detector sets the amplitude.
 
+The model is compared with the transistors at Q 10 alone. Against the Q 6 start-up
+bench of the same clean-clone run (be306af) it reads high, 103.9 against 97.8 mV at
+tt and 88.8 against 76.3 mV at slow_cold, and its cause was not looked for.
+
 The iref tolerance is held at tt alone in the specification's rows, so the
 slow_cold case was run once on the transistors (``signoff sim signoff/bucosc.toml
 startup_q6 --corner slow_cold --at iref=12u``, core extracted, 1.1 pF loop
@@ -1227,4 +1231,8 @@ in its own ngspice, with the deck of the noise bench's running transient. The wa
 bench starts in standby, where the operating point converges at once, takes
 power-down at 2 ns and en at 5 ns, reads the power-down current from 100 to 119 ns
 and releases power-down at 120 ns. A scratch run of that sequence at slow_cold
-found its operating point with no stepping.
+found its operating point with no stepping. ``signoff sim signoff/bucosc.toml wake``
+at the three corners then settled in 168.5 ns (tt), 190.7 ns (slow_cold) and
+157.4 ns (fast_hot). The power-down current at tt reads 0.21 uA, against 0.055 uA
+when the bench started in power-down, because the nodes are still settling 100 ns
+after power-down is taken.

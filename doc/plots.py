@@ -137,10 +137,10 @@ def noise_plot(folder, label, out):
                      label=NOISE_TERMS[term][1] if index == 0 else None)
     axis.axhline(-105, color="k", linewidth=0.8, linestyle="--")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_ylim(-135, -100)
+    axis.set_ylim(-140, -92)
     axis.set_ylabel("L(1 MHz) estimate (dBc/Hz)")
     axis.set_title(f"Phase-noise estimate from .noise and its terms ({label})", fontsize=9)
-    axis.legend(fontsize=7, loc="lower right")
+    axis.legend(fontsize=7, loc="upper left", ncol=4)
     save(figure, out)
 
 
@@ -152,7 +152,7 @@ def duty_plot(values, label, out):
     axis.plot(samples, [1] * len(samples), "o", color="C0", label=f"{len(samples)} mismatch samples at tt")
     for index, corner in enumerate(CORNERS):
         if corner in corners:
-            axis.plot([corners[corner]], [0], "D", color=f"C{index + 1}", label=corner)
+            axis.plot([corners[corner]], [0.25 * (index - 1)], "D", color=f"C{index + 1}", label=corner)
     axis.axvspan(45, 55, color="C2", alpha=0.10, linewidth=0)
     axis.set_xlim(44, 56)
     axis.set_ylim(-0.8, 1.8)

@@ -51,7 +51,7 @@ def table(rows, run, date):
             grouped[key] = []
         grouped[key].append((row["where"], float(row["value"])))
     lines = [BEGIN, "",
-             f"Generated from the values of `{run}` on {date}. Every figure is from ngspice on the netlist named in the last column.", "",
+             f"Generated from the values of `{run}` on {date}. The last column is signoff's word for the netlist of each row's run.", "",
              "| Row | Figures by corner | Unit | Netlist |", "|---|---|---|---|"]
     lines += [f"| {name} | {cells(grouped[(name, unit, netlist)])} | {unit} | {netlist} |" for name, unit, netlist in order]
     return "\n".join(lines + ["", END])
