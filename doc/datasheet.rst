@@ -102,7 +102,7 @@ Modes
 
 The supply current of each mode is in the results table (rows idd_off, idd_standby and
 idd). The wake delay holds the part in standby for about 55 ns after pd falls (70 ns at
-slow_cold), so a part that leaves power-down with en already high still starts from the
+slow_cold, from the bias block's design runs), so a part that leaves power-down with en already high still starts from the
 preset. The same delay holds osc_ctrl clear at power-up.
 
 Operating conditions
@@ -137,7 +137,8 @@ with en already high, the part stays in standby for the wake delay and then star
 above (row wake_settle).
 
 osc_ctrl keeps its divider flop running at clk after ready, which draws about 50 uA
-of the run current. Its counter and synchroniser stop behind the clock gate.
+of the run current (47.6 uA in a scratch deck of osc_ctrl alone on a 0.95 GHz clock,
+recorded in the design notes). Its counter and synchroniser stop behind the clock gate.
 
 Results
 -------
