@@ -14,10 +14,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from measure import envelope, spice, waveform  # noqa: E402
+import pnoise  # noqa: E402
 
 SOURCE = ROOT / "model" / "bucosc_env.va"
-FIXTURE = ROOT / "benches" / "fixture.inc"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Coil series resistance of the start-up benches at each Q, with the coil's inductance from the fixture.
@@ -158,37 +159,13 @@ def detector_deck(setup, level, frequency):
     return includes(setup, ()) + bias_lines(setup) + lines + [".endc"]
 
 
-def fixture_lines():
-    # The start-up benches' fixture without its models, options and saves
-    if not FIXTURE.is_file():
-        raise BenchError(f"{FIXTURE} is missing")
-    kept = []
-    for line in FIXTURE.read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word in (".lib", ".include", ".options", ".save") or (word == ".param" and "vdd=" in line):
-            continue
-        kept.append(line)
-    names = {line.split()[0].lower() for line in kept if line.split()}
-    missing = [name for name in ("vvdd", "lcoil", "rcoil", "xdut") if name not in names]
-    if missing:
-        raise BenchError(f"the fixture lacks {', '.join(missing)}")
-    return kept
-
-
-def coil_henry():
-    for line in fixture_lines():
-        if line.split() and line.split()[0].lower() == "lcoil":
-            return spice.value(line.split()[3])
-    raise BenchError("the fixture has no coil")
-
-
 def transistor_deck(setup):
     vdd = setup["vdd"]
     return [f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"',
             *(line for line in includes(setup, ())[2:]),
             f'.include "{ROOT}/circuits/bucosc.spice"',
             f'.include "{Path(os.environ["PDK_ROOT"], STDCELL)}"',
-            f".param vdd={vdd}", *fixture_lines(),
+            f".param vdd={vdd}", *pnoise.FIXTURE_LINES,
             f"ven en_source 0 pulse(0 {vdd} 20n 1n 1n 1 2)", "vpd pd_source 0 0",
             ".control", "set num_threads=1", "tran 5p 300n", "wrdata transistor.dat v(coil_g)", ".endc"]
 
@@ -208,14 +185,6 @@ def model_deck(setup, osdi, runs):
 
 
 # Runs
-
-def ngspice_failure(log, returncode):
-    bad = [line for line in log.splitlines()
-           if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line or "no such vector" in line]
-    if bad:
-        return bad[0].strip()
-    return f"exit {returncode}" if returncode != 0 else None
-
 
 def write_deck(folder, name, title, lines):
     path = Path(folder) / f"{name}.sp"
@@ -242,7 +211,7 @@ def finish(setup, started, timeout=3600):
         raise BenchError(f"ngspice ran out of time in {name}") from None
     log.close()
     text = (Path(setup["folder"]) / f"{name}.log").read_text()
-    problem = ngspice_failure(text, returncode)
+    problem = spice.ngspice_failure(text, returncode, also=("no such vector",))
     if problem:
         raise BenchError(f"ngspice failed in {name}: {problem}")
     return text
@@ -436,7 +405,7 @@ def signoff_setup():
 
 
 def fixture_iref():
-    for line in fixture_lines():
+    for line in pnoise.FIXTURE_LINES:
         match = re.match(r"\.param\s+iref\s*=\s*(\S+)", line, re.I)
         if match:
             return spice.value(match.group(1))
@@ -453,7 +422,7 @@ def check_files(setup):
 def run_signoff():
     setup = signoff_setup()
     check_files(setup)
-    henry = coil_henry()
+    henry = pnoise.COIL_H
     say(f"corner {setup['corner']}, {setup['vdd']} V, {setup['temp']} C; M1, OTA and csrc as schematics at DC, "
         "the drawn core for the gate admittance and the detector")
 
@@ -494,7 +463,7 @@ def run_qsweep(run_folder, out):
     if not (vdd and temp):
         raise BenchError(f"{header} gives no supply or temperature")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_folder.parents[2] / "spice"))
-    henry = coil_henry()
+    henry = pnoise.COIL_H
     rows = []
     for iref in SWEEP_IREFS:
         folder = out / f"iref_{iref * 1e6:g}u"

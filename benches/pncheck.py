@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import pnoise  # noqa: E402
-from measure import phase, waveform  # noqa: E402
+from measure import phase, spice, waveform  # noqa: E402
 
 TEMP = 300.15
 SPACING = 20e-12
@@ -77,7 +77,7 @@ def run_deck(folder, name, text, timeout=3600):
         raise CaseError(f"ngspice did not start for {name}: {error}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    problem = pnoise.ngspice_failure(log, done.returncode)
+    problem = spice.ngspice_failure(log, done.returncode)
     if problem:
         raise CaseError(f"ngspice failed in {name}: {problem}")
     return log

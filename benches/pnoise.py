@@ -92,14 +92,6 @@ def deck(env, title, body, noisy=1, enable=None):
                       f'.include "{stdcell}"', ".options method=gear reltol=1e-4", bench, body, ".end", ""])
 
 
-def ngspice_failure(log, returncode):
-    # Name the first error line of an ngspice log, or its exit code
-    bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
-    if bad:
-        return bad[0]
-    return f"exit {returncode}" if returncode != 0 else None
-
-
 def simulate(env, name, text):
     folder = Path(env["SIGNOFF_DIR"])
     (folder / f"{name}.sp").write_text(text)
@@ -107,7 +99,7 @@ def simulate(env, name, text):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    problem = ngspice_failure(log, done.returncode)
+    problem = spice.ngspice_failure(log, done.returncode)
     if problem:
         raise SystemExit(f"pnoise: ngspice failed in {name}: {problem}")
     return log

@@ -14,3 +14,13 @@ def value(text, exponent=0, unit_letters=False):
         raise ValueError(f"unreadable number {text!r}")
     suffix = (match.group(2) or "").lower()
     return float(match.group(1)) * 10.0 ** (EXPONENT.get(suffix, 0) - exponent)
+
+
+def ngspice_failure(log, returncode, also=()):
+    # Name the first error line of an ngspice log, or its exit code; also adds phrases that fail a line
+    bad = [line for line in log.splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
+           or any(phrase in line for phrase in also)]
+    if bad:
+        return bad[0]
+    return f"exit {returncode}" if returncode != 0 else None

@@ -36,3 +36,16 @@ def test_unit_letters_only_where_asked():
 def test_garbled_numbers_fail(text):
     with pytest.raises(ValueError):
         spice.value(text, unit_letters=True)
+
+
+def test_ngspice_failure_names_the_first_error_line():
+    log = "Note: gmin stepping\nError: measure tq failed\nError: later\n"
+    assert spice.ngspice_failure(log, 0) == "Error: measure tq failed"
+    assert spice.ngspice_failure("Note: done\n", 0) is None
+    assert spice.ngspice_failure("Note: done\n", 2) == "exit 2"
+
+
+def test_ngspice_failure_takes_extra_phrases_only_where_asked():
+    log = "no such vector ready\n"
+    assert spice.ngspice_failure(log, 0) is None
+    assert spice.ngspice_failure(log, 0, also=("no such vector",)) == "no such vector ready"
