@@ -41,15 +41,21 @@ def cells(entries):
     return ", ".join(plain)
 
 
-def table(rows, run, date):
-    # Group every corner of one row on one line
+def group(rows, fields):
+    # Values of each key in order of first appearance, with their corners
     order, grouped = [], {}
     for row in rows:
-        key = (row["row"], row["unit"], row["netlist"])
+        key = tuple(row[field] for field in fields)
         if key not in grouped:
             order.append(key)
             grouped[key] = []
         grouped[key].append((row["where"], float(row["value"])))
+    return order, grouped
+
+
+def table(rows, run, date):
+    # Group every corner of one row on one line
+    order, grouped = group(rows, ("row", "unit", "netlist"))
     lines = [BEGIN, "",
              f"Generated from the values of `{run}` on {date}. The last column is signoff's word for the netlist of each row's run.", "",
              "| Row | Figures by corner | Unit | Netlist |", "|---|---|---|---|"]
@@ -94,15 +100,10 @@ def row_benches(configuration):
 
 def datasheet_table(rows, benches, run, date):
     # Group every corner of one row on one line, with the netlist or model behind it
-    order, grouped = [], {}
     for row in rows:
         if row["row"] not in benches:
             raise ValueError(f"row {row['row']} is not in the configuration")
-        key = (row["row"], row["unit"])
-        if key not in grouped:
-            order.append(key)
-            grouped[key] = []
-        grouped[key].append((row["where"], float(row["value"])))
+    order, grouped = group(rows, ("row", "unit"))
     lines = [DATASHEET_BEGIN, "",
              f"Generated from the values of ``{run}`` on {date}.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 16 46 8 30", "",
