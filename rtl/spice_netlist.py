@@ -98,9 +98,8 @@ def instances(body, pins):
     return out
 
 
-def spice_line(cell, label, joined, pins, rename=None):
-    rename = rename or {}
-    return f"x{label} {' '.join(rename.get(joined[pin], joined[pin]) for pin in pins[cell])} {cell}"
+def spice_line(cell, label, joined, pins):
+    return f"x{label} {' '.join(joined[pin] for pin in pins[cell])} {cell}"
 
 
 def convert(verilog, library_text):
