@@ -14,11 +14,13 @@ all: deps gmid size layout logic model
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/osc_core.py
 
-# osc_ctrl for the transistor benches: its RTL in d_cosim, its clock-pin cells in transistors
-# A netlist wholly in transistors took a start-up run from 6.5 to 22.4 minutes.
+# osc_ctrl for the transistor benches, its clock-pin cells in transistors in both views
+# A netlist wholly in transistors took a start-up run from 6.5 to 22.4 minutes. The RTL in d_cosim
+# cuts every analog step at each clk edge, so benches that never read ready take the load view.
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-logic: build/logic/osc_ctrl.spice
+logic: build/logic/osc_ctrl.spice build/logic/osc_ctrl_load.spice
 
 build/logic/osc_ctrl.vvp: rtl/osc_ctrl.sv
 	mkdir -p build/logic
@@ -27,10 +29,14 @@ build/logic/osc_ctrl.vvp: rtl/osc_ctrl.sv
 		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v 2> build/logic/iverilog.log \
 		|| { cat build/logic/iverilog.log; exit 1; }
 
-build/logic/osc_ctrl.spice: build/logic/osc_ctrl.vvp rtl/synthesis.py rtl/spice_netlist.py
+build/logic/osc_ctrl_netlist.v: rtl/osc_ctrl.sv rtl/synthesis.py
 	$(PYTHON) rtl/synthesis.py --out build/logic
-	$(PYTHON) rtl/spice_netlist.py build/logic/osc_ctrl_netlist.v --out $@ --cosim build/logic/osc_ctrl.vvp \
-		--cells $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+build/logic/osc_ctrl.spice: build/logic/osc_ctrl_netlist.v build/logic/osc_ctrl.vvp rtl/spice_netlist.py
+	$(PYTHON) rtl/spice_netlist.py $< --out $@ --cosim build/logic/osc_ctrl.vvp --cells $(STDCELL_SPICE)
+
+build/logic/osc_ctrl_load.spice: build/logic/osc_ctrl_netlist.v rtl/spice_netlist.py
+	$(PYTHON) rtl/spice_netlist.py $< --out $@ --load --cells $(STDCELL_SPICE)
 
 # envelope model, compiled by OpenVAF (the model bench compiles its own copy in its run folder)
 model: build/model/bucosc_env.osdi

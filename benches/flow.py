@@ -13,6 +13,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from cpu_time import children_seconds  # noqa: E402
+
 FLOW_DIR = ROOT / "flow" / "osc_ctrl"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "osc_ctrl"
@@ -219,6 +222,7 @@ def main():
     print(f"violations = {sum(found.values())}")
     print(f"slack_slow_ns = {slacks['slow']:.4f}")
     print(f"slack_fast_ns = {slacks['fast']:.4f}")
+    print(f"cpu_s = {children_seconds():.1f}")
 
 
 if __name__ == "__main__":

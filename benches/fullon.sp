@@ -1,5 +1,6 @@
 * bucosc supply current with the coil shorted
 .include fixture.inc
+.include ../build/logic/osc_ctrl_load.spice
 
 * Enable at 20 ns, power-down held low
 ven en_source 0 pulse(0 {vdd} 20n 1n 1n 1 2)
@@ -11,6 +12,7 @@ rshort coil_g coil_d 0.1
 .control
 set num_threads=1
 tran 20p 300n
+shell python3 $ROOT/benches/cpu_time.py
 
 * average the supply over the last 100 ns
 meas tran supply avg i(vvdd) from=200n to=300n

@@ -11,7 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "rtl"))
+sys.path.insert(0, str(ROOT / "benches"))
 import synthesis  # noqa: E402
+from cpu_time import children_seconds  # noqa: E402
 
 RTL = ROOT / "rtl" / "osc_ctrl.sv"
 BENCH_FOLDER = ROOT / "tests" / "logic"
@@ -208,6 +210,7 @@ def main(argv=None):
     # Outputs that no clear reaches are a listed miss: osc_ctrl has no reset of its own, and in the
     # IP its en is the bias block's run, which the wake delay holds low at power-up.
     print(f"unknown_outputs_uncleared = {uncleared}")
+    print(f"cpu_s = {children_seconds():.1f}")
     return 0
 
 

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import envelope, spice, waveform  # noqa: E402
 import pnoise  # noqa: E402
+from cpu_time import children_seconds  # noqa: E402
 
 SOURCE = ROOT / "model" / "bucosc_env.va"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -163,11 +164,11 @@ def transistor_deck(setup):
     vdd = setup["vdd"]
     return [f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"',
             *(line for line in includes(setup, ())[2:]),
-            f'.include "{ROOT}/circuits/bucosc.spice"',
+            f'.include "{ROOT}/circuits/bucosc.spice"', f'.include "{pnoise.CLOCK_LOAD}"',
             f'.include "{Path(os.environ["PDK_ROOT"], STDCELL)}"',
             f".param vdd={vdd}", *pnoise.FIXTURE_LINES,
             f"ven en_source 0 pulse(0 {vdd} 20n 1n 1n 1 2)", "vpd pd_source 0 0",
-            ".control", "set num_threads=1", "tran 5p 300n", "wrdata transistor.dat v(coil_g)", ".endc"]
+            ".control", "set num_threads=1", "tran 10p 300n", "wrdata transistor.dat v(coil_g)", ".endc"]
 
 
 def model_deck(setup, osdi, runs):
@@ -419,7 +420,7 @@ def check_files(setup):
     Path(setup["folder"]).mkdir(parents=True, exist_ok=True)
 
 
-def run_signoff():
+def run_signoff(compare=True):
     setup = signoff_setup()
     check_files(setup)
     henry = pnoise.COIL_H
@@ -427,28 +428,34 @@ def run_signoff():
         "the drawn core for the gate admittance and the detector")
 
     # Start the transistor oscillator beside the block benches
-    transistor = start(setup, "transistor", "bucosc start-up for the model comparison", transistor_deck(setup))
+    transistor = None
+    if compare:
+        transistor = start(setup, "transistor", "bucosc start-up for the model comparison", transistor_deck(setup))
     try:
         parameters, extras = block_parameters(setup, henry)
         envelope.write_parameters(Path(setup["folder"]) / "parameters.txt", setup["corner"], parameters)
         _, parameters = envelope.read_parameters(Path(setup["folder"]) / "parameters.txt")
         found = model_amplitudes(setup, [(f"q{q}", q, parameters) for q in COILS])
-        finish(setup, transistor)
+        if transistor:
+            finish(setup, transistor)
     finally:
-        if transistor[1].poll() is None:
+        if transistor and transistor[1].poll() is None:
             transistor[1].kill()
             transistor[1].wait()
-    reference = transistor_amplitude(setup)
     figures = {
-        "amp_err_pct": envelope.error_pct(found["q10"]["amp"], reference),
         "amp_q6_mv": found["q6"]["amp"] * 1e3, "amp_q10_mv": found["q10"]["amp"] * 1e3,
-        "amp_q15_mv": found["q15"]["amp"] * 1e3, "amp_transistor_mv": reference * 1e3,
+        "amp_q15_mv": found["q15"]["amp"] * 1e3,
         "ib_q10_ua": found["q10"]["ib"] * 1e6, "vctl_q10_mv": found["q10"]["ctl"] * 1e3,
         **extras,
         **{f"param_{name}": value for name, value in parameters.items()},
     }
+    if compare:
+        reference = transistor_amplitude(setup)
+        figures = {"amp_err_pct": envelope.error_pct(found["q10"]["amp"], reference),
+                   "amp_transistor_mv": reference * 1e3, **figures}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {children_seconds():.1f}")
 
 
 def run_qsweep(run_folder, out):
@@ -488,6 +495,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--qsweep", metavar="RUN", help="signoff run folder of this bench (header.spice, cells.spice)")
     parser.add_argument("--out", help="folder of the sweep")
+    parser.add_argument("--no-transistors", dest="compare", action="store_false",
+                        help="fit and run the model alone, without the transistor oscillator to compare with")
     args = parser.parse_args()
     try:
         if args.qsweep:
@@ -495,7 +504,7 @@ def main():
                 parser.error("--qsweep needs --out")
             run_qsweep(args.qsweep, args.out)
         else:
-            run_signoff()
+            run_signoff(args.compare)
     except (BenchError, envelope.FitError, waveform.MeasureError) as error:
         print(f"model: {error}", flush=True)
         sys.exit(1)

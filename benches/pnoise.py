@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import spice, waveform  # noqa: E402
+from cpu_time import children_seconds  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6
@@ -23,6 +24,9 @@ COLUMNS = ["coil_g", "coil_d", "supply", "vctl", "vdet", "vrep", "coil", "hold"]
 INJECTIONS = (("gate", "0 coil_g"), ("drain", "0 coil_d"), ("across", "coil_d coil_g"))
 
 FIXTURE = ROOT / "benches" / "fixture.inc"
+
+# osc_ctrl as the clock's load, since no figure here reads ready
+CLOCK_LOAD = ROOT / "build" / "logic" / "osc_ctrl_load.spice"
 
 
 def si_value(text):
@@ -88,7 +92,7 @@ def deck(env, title, body, noisy=1, enable=None):
     if not re.search(r"^\.subckt\s+osc_core\b", Path(env["SIGNOFF_NETLIST"]).read_text(), re.I | re.M):
         levels.insert(0, "osc_core")
     return "\n".join([f"* {title}", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
-                      *(f'.include "{ROOT}/circuits/{level}.spice"' for level in levels),
+                      *(f'.include "{ROOT}/circuits/{level}.spice"' for level in levels), f'.include "{CLOCK_LOAD}"',
                       f'.include "{stdcell}"', ".options method=gear reltol=1e-4", bench, body, ".end", ""])
 
 
@@ -109,7 +113,7 @@ def transient(env, name, hold=None):
     # Run to the steady state, the loop closed or the control node held
     vdd = float(env["SIGNOFF_VDD"])
     source = f"vhold xdut.vctl 0 {hold}" if hold is not None else "vhold hold_free 0 0\nrhold hold_free 0 1meg"
-    body = f"{source}\n.save {PROBES}\n.control\nset num_threads=1\ntran 5p 300n\nwrdata {name}.dat {PROBES}\n.endc"
+    body = f"{source}\n.save {PROBES}\n.control\nset num_threads=1\ntran 10p 300n\nwrdata {name}.dat {PROBES}\n.endc"
     simulate(env, name, deck(env, name, body))
     time, data = waveform.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", COLUMNS)
     start, stop = time[-1] - WINDOW, time[-1]
@@ -300,6 +304,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {children_seconds():.1f}")
     if not np.isfinite(total):
         raise SystemExit("pnoise: the estimate is not a number")
 

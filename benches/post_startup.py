@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import waveform  # noqa: E402
 
-COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail", "ready"]
+COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail"]
 WINDOW = 100e-9
 
 # Event times and idle windows, as the decks set them
@@ -22,8 +22,9 @@ EVENTS = {
 }
 
 
-def figures(path, mode, vdd):
-    time, data = waveform.read_wrdata(path, COLUMNS)
+def figures(path, mode, vdd, ready=False):
+    # ready is recorded only by the benches that run osc_ctrl's RTL
+    time, data = waveform.read_wrdata(path, COLUMNS + ["ready"] if ready else COLUMNS)
     stop = time[-1]
     start = stop - WINDOW
     events = EVENTS[mode]
@@ -65,12 +66,12 @@ def figures(path, mode, vdd):
 
         # Time ready from the release, and its lead over the settled amplitude
         # A ready that is high at the release, or never rises, gives no figure, so its rows fail.
-        ready = ready_time(time, data["ready"], events["release"], vdd)
-        if ready is None:
+        rise = ready_time(time, data["ready"], events["release"], vdd) if ready else None
+        if rise is not None:
+            out["ready_ns"] = rise * 1e9
+            out["ready_lead_ns"] = (rise - settle) * 1e9
+        elif ready:
             print(f"post: ready does not rise after the release at {events['release'] * 1e9:g} ns", flush=True)
-        else:
-            out["ready_ns"] = ready * 1e9
-            out["ready_lead_ns"] = (ready - settle) * 1e9
     return out
 
 
@@ -90,12 +91,13 @@ def main():
     parser.add_argument("--restart", dest="mode", action="store_const", const="restart")
     parser.add_argument("--wake", dest="mode", action="store_const", const="wake")
     parser.add_argument("--step", dest="mode", action="store_const", const="step")
+    parser.add_argument("--ready", action="store_true", help="the record holds ready, from osc_ctrl's RTL")
     args = waveform.post_arguments(parser)
     mode = args.mode or "startup"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(args.data) if args.data else folder / "oscillator.dat"
     print(f"post: reading {path} for the {mode} figures", flush=True)
-    waveform.print_figures(mode, lambda: figures(path, mode, args.vdd))
+    waveform.print_figures(mode, lambda: figures(path, mode, args.vdd, args.ready))
 
 
 if __name__ == "__main__":

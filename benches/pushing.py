@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pnoise  # noqa: E402
+from cpu_time import children_seconds  # noqa: E402
 
 SUPPLIES = (1.08, 1.32)
 
@@ -21,7 +22,7 @@ def shift_pct(low, high):
 def main():
     env = pnoise.environment()
 
-    # Run each supply in its own ngspice, because the co-simulated osc_ctrl does not survive a reset
+    # Run each supply in its own ngspice
     runs = [dict(env, SIGNOFF_VDD=str(vdd)) for vdd in SUPPLIES]
     names = [f"supply_{vdd:.2f}".replace(".", "v") for vdd in SUPPLIES]
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
@@ -30,6 +31,7 @@ def main():
     print(f"f_low_ghz = {low / 1e9:.6g}")
     print(f"f_high_ghz = {high / 1e9:.6g}")
     print(f"shift_pct = {shift_pct(low, high):.6g}")
+    print(f"cpu_s = {children_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,7 @@ xdivider divq divqn clk divqn vdd vdd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 tran 5p 150n
+shell python3 $ROOT/benches/cpu_time.py
 
 * measure the current while running, over 40 ns
 meas tran idd avg i(vsense) from=105n to=145n

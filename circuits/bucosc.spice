@@ -1,5 +1,4 @@
 * bucosc top level
-.include ../build/logic/osc_ctrl.spice
 
 .subckt bucosc vdd vss coil_g coil_d iref en pd clk ready
 xcore vdd vss coil_g coil_d vctl vref vbn vbnota vbp vcasc vcascon osc_core
@@ -7,7 +6,8 @@ xbias vdd vss iref en pd vbp vbn vbnota vcasc vcascon vref vctl run bias
 xslicer vdd vss coil_g run clk slicer
 
 * clock qualifier, synthesised on the kit's standard cells by make logic
-* Its en is the wake-delayed run, which holds it clear at power-up whatever the en pin does.
+* Its en is the wake-delayed run, which holds it clear at power-up whatever the en pin does. Each
+* bench includes one of its two views: the RTL in d_cosim where ready is read, else the clock's load.
 xctrl clk run pd ready vdd vss osc_ctrl
 
 * C3 across the coil, 1 pF

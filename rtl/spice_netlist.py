@@ -119,11 +119,9 @@ def convert(verilog, library_text):
     return "\n".join(lines) + "\n", count
 
 
-def cosimulation(verilog, library_text, image, clock="clk"):
-    # The cells on the clock in transistors, beside the whole module in d_cosim
+def clock_cells(verilog, library_text, clock="clk"):
     # Every cell clocked from clk up to a clock gate, and the drivers of its inputs, toggle in
     # transistors, so the clock carries their load and the supply their current once the gate is shut.
-    # The module's function, ready among it, comes from its RTL.
     pins = cell_pins(library_text)
     name, header, body = module_body(verilog)
     ports = ports_in_order(header, body)
@@ -134,7 +132,6 @@ def cosimulation(verilog, library_text, image, clock="clk"):
     found = instances(body, pins)
     outputs = re.findall(r"^\s*output\s+(?:wire\s+)?(?:\[[^\]]*\]\s*)?([\w\s,]+);", body, re.M)
     driven = {word.strip() for group in outputs for word in group.split(",")}
-    inputs = [port for port in ports if port not in driven]
 
     def outs(entry):
         return {net for pin, net in entry[2].items() if pin in OUTPUTS}
@@ -169,19 +166,34 @@ def cosimulation(verilog, library_text, image, clock="clk"):
     clash = set().union(*(outs(entry) for entry in kept)) & driven
     if clash:
         raise NetlistError(f"the clocked cells of {name} drive its outputs {', '.join(sorted(clash))}")
+    lines = [spice_line(cell, label, joined, pins) for cell, label, joined in kept]
+    return name, ports, [port for port in ports if port in driven], lines
 
-    lines = [f".subckt {name} {' '.join(ports)} vdd vss",
-             *(spice_line(cell, label, joined, pins) for cell, label, joined in kept),
+
+def cosimulation(verilog, library_text, image, clock="clk"):
+    # The cells on the clock in transistors, beside the whole module in d_cosim
+    # The module's function, ready among it, comes from its RTL.
+    name, ports, driven, cells = clock_cells(verilog, library_text, clock)
+    inputs = [port for port in ports if port not in driven]
+    lines = [f".subckt {name} {' '.join(ports)} vdd vss", *cells,
              f"abridge [{' '.join(inputs)}] [{' '.join(f'{port}_d' for port in inputs)}] {name}_adc",
-             f"adigital [{' '.join(f'{port}_d' for port in inputs)}] "
-             f"[{' '.join(f'{port}_d' for port in ports if port in driven)}] {name}_rtl",
-             f"aoutput [{' '.join(f'{port}_d' for port in ports if port in driven)}] "
-             f"[{' '.join(port for port in ports if port in driven)}] {name}_dac",
+             f"adigital [{' '.join(f'{port}_d' for port in inputs)}] [{' '.join(f'{port}_d' for port in driven)}] {name}_rtl",
+             f"aoutput [{' '.join(f'{port}_d' for port in driven)}] [{' '.join(driven)}] {name}_dac",
              f".model {name}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p",
              f'.model {name}_rtl d_cosim simulation="ivlng" sim_args=["{image}"] delay=1p',
              f".model {name}_dac dac_bridge out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p",
              f".ends {name}"]
-    return "\n".join(lines) + "\n", len(kept)
+    return "\n".join(lines) + "\n", len(cells)
+
+
+def clock_load(verilog, library_text, clock="clk"):
+    # The cells on the clock in transistors, with no function behind them
+    # Each output is held low through 1 Mohm, as before ready is set, so the clock gate stays open and
+    # a bench that reads ready sees it never rise.
+    name, ports, driven, cells = clock_cells(verilog, library_text, clock)
+    lines = [f".subckt {name} {' '.join(ports)} vdd vss", *cells,
+             *(f"rhold_{port} {port} vss 1meg" for port in driven), f".ends {name}"]
+    return "\n".join(lines) + "\n", len(cells)
 
 
 def main(argv=None):
@@ -189,19 +201,24 @@ def main(argv=None):
     parser.add_argument("verilog", type=Path)
     parser.add_argument("--cells", type=Path, required=True, help="the kit's standard-cell SPICE library")
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--cosim", type=Path, help="compiled RTL for d_cosim, beside the clock-pin cells")
+    view = parser.add_mutually_exclusive_group()
+    view.add_argument("--cosim", type=Path, help="compiled RTL for d_cosim, beside the clock-pin cells")
+    view.add_argument("--load", action="store_true", help="the clock-pin cells alone, as the clock's load")
     args = parser.parse_args(argv)
     try:
         if args.cosim:
             if not args.cosim.is_file():
                 raise NetlistError(f"{args.cosim} is missing")
             text, count = cosimulation(args.verilog.read_text(), args.cells.read_text(), args.cosim.resolve())
+        elif args.load:
+            text, count = clock_load(args.verilog.read_text(), args.cells.read_text())
         else:
             text, count = convert(args.verilog.read_text(), args.cells.read_text())
     except (OSError, NetlistError) as error:
         sys.exit(f"spice_netlist: {error}")
     module = text.split()[1]
-    form = "clock-pin cells in transistors, RTL in d_cosim" if args.cosim else "on standard cells"
+    form = ("clock-pin cells in transistors, RTL in d_cosim" if args.cosim else
+            "clock-pin cells in transistors as the clock's load, no function" if args.load else "on standard cells")
     args.out.write_text(f"* {module}, {form}, generated by rtl/spice_netlist.py\n" + text)
     print(f"spice_netlist: {count} cells into {args.out}")
 

@@ -17,7 +17,7 @@ STEP = 10e-12
 STOP = 300e-9
 
 
-def record(path, idle_ua, run_ma, amp=AMP, release=20e-9, ready_at=None):
+def record(path, idle_ua, run_ma, amp=AMP, release=20e-9, ready=False, ready_at=None):
     # A 1 GHz sine that grows from the release with a 20 ns time constant, a clock at
     # its zero crossings, a divider at half its rate, and the supply's idle and run currents
     time = np.arange(0, STOP + STEP / 2, STEP)
@@ -29,8 +29,9 @@ def record(path, idle_ua, run_ma, amp=AMP, release=20e-9, ready_at=None):
     supply = -np.where(time < release, idle_ua * 1e-6, run_ma * 1e-3)
     vctl = np.full_like(time, 0.7)
     tail = np.full_like(time, 0.3)
-    ready = np.zeros_like(time) if ready_at is None else np.where(time >= ready_at, VDD, 0.0)
-    columns = [coil_g, coil_d, clk, divq, supply, vctl, tail, ready]
+    columns = [coil_g, coil_d, clk, divq, supply, vctl, tail]
+    if ready:
+        columns.append(np.zeros_like(time) if ready_at is None else np.where(time >= ready_at, VDD, 0.0))
     table = np.column_stack([part for column in columns for part in (time, column)])
     np.savetxt(path, table)
     return path
@@ -117,7 +118,8 @@ def test_command_without_the_supply_fails(tmp_path, monkeypatch):
 
 def test_ready_time_and_its_lead_over_settling(tmp_path):
     # Ready at 300 ns is 280 ns after the release at 20 ns, about 234 ns after the amplitude settles
-    out = post_startup.figures(record(tmp_path / "ready.dat", 200, 0.6, ready_at=300e-9), "startup", VDD)
+    out = post_startup.figures(record(tmp_path / "ready.dat", 200, 0.6, ready=True, ready_at=300e-9), "startup", VDD,
+                                ready=True)
     assert out["ready_ns"] == pytest.approx(280, abs=0.1)
     assert out["ready_lead_ns"] == pytest.approx(280 - out["settle_ns"], abs=0.1)
     assert out["ready_lead_ns"] > 200
@@ -125,18 +127,34 @@ def test_ready_time_and_its_lead_over_settling(tmp_path):
 
 def test_ready_before_settling_has_a_negative_lead(tmp_path):
     # Ready 10 ns after the release comes about 36 ns before the amplitude settles
-    out = post_startup.figures(record(tmp_path / "early.dat", 200, 0.6, ready_at=30e-9), "startup", VDD)
+    out = post_startup.figures(record(tmp_path / "early.dat", 200, 0.6, ready=True, ready_at=30e-9), "startup", VDD,
+                                ready=True)
     assert out["ready_ns"] == pytest.approx(10, abs=0.1)
     assert out["ready_lead_ns"] < -30
 
 
 def test_ready_never_rising_gives_no_figure(tmp_path):
-    out = post_startup.figures(record(tmp_path / "never.dat", 200, 0.6), "startup", VDD)
+    out = post_startup.figures(record(tmp_path / "never.dat", 200, 0.6, ready=True), "startup", VDD, ready=True)
     assert "ready_ns" not in out and "ready_lead_ns" not in out
 
 
 def test_ready_high_at_the_release_gives_no_figure(tmp_path):
     # Ready already high in standby is a fault, not a quick qualification
-    path = record(tmp_path / "stuck.dat", 200, 0.6, ready_at=0.0)
-    out = post_startup.figures(path, "startup", VDD)
+    path = record(tmp_path / "stuck.dat", 200, 0.6, ready=True, ready_at=0.0)
+    out = post_startup.figures(path, "startup", VDD, ready=True)
     assert "ready_ns" not in out
+
+
+def test_record_without_ready_gives_no_ready_figure(tmp_path):
+    out = post_startup.figures(record(tmp_path / "plain.dat", 200, 0.6), "startup", VDD)
+    assert "ready_ns" not in out and "ready_lead_ns" not in out
+
+
+def test_ready_column_must_match_the_request(tmp_path):
+    # A record with ready read as one without, or the other way round, is refused
+    with_ready = record(tmp_path / "with.dat", 200, 0.6, ready=True, ready_at=300e-9)
+    without = record(tmp_path / "without.dat", 200, 0.6)
+    with pytest.raises(waveform.MeasureError, match="columns"):
+        post_startup.figures(with_ready, "startup", VDD)
+    with pytest.raises(waveform.MeasureError, match="columns"):
+        post_startup.figures(without, "startup", VDD, ready=True)

@@ -109,3 +109,27 @@ def test_cosimulation_needs_its_compiled_rtl(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         spice_netlist.main([str(GATED), "--cells", str(CASE), "--out", str(tmp_path / "out.spice"),
                             "--cosim", str(tmp_path / "absent.vvp")])
+
+
+def test_clock_load_keeps_the_same_cells_and_holds_ready_low():
+    load, count = spice_netlist.clock_load(GATED.read_text(), GATED_LIBRARY)
+    cosim, _ = spice_netlist.cosimulation(GATED.read_text(), GATED_LIBRARY, "/run/gated.vvp")
+    cells = [line for line in cosim.splitlines() if line.startswith("x")]
+    lines = load.splitlines()
+    assert count == 4
+    assert [line for line in lines if line.startswith("x")] == cells
+    assert "rhold_ready ready vss 1meg" in lines
+    assert not any(line.startswith(("a", ".model")) for line in lines)
+    assert lines[0] == ".subckt gated clk en ready vdd vss" and lines[-1] == ".ends gated"
+
+
+def test_clock_load_without_a_clocked_cell_fails():
+    verilog = GATED.read_text().replace(".CLK(clk)", ".CLK(en)")
+    with pytest.raises(spice_netlist.NetlistError, match="no cell"):
+        spice_netlist.clock_load(verilog, GATED_LIBRARY)
+
+
+def test_cosim_and_load_views_exclude_each_other(tmp_path):
+    with pytest.raises(SystemExit):
+        spice_netlist.main([str(GATED), "--cells", str(CASE), "--out", str(tmp_path / "out.spice"),
+                            "--cosim", str(tmp_path / "gated.vvp"), "--load"])
