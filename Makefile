@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid size layout logic rules sim netlists check signoff table plots pncheck mismatch crossings flow model qsweep clean
+.PHONY: all deps gmid size layout logic rules sim netlists check signoff table times plots pncheck mismatch crossings flow model qsweep clean
 
 all: deps gmid size layout logic model
 
@@ -63,7 +63,10 @@ size: gmid
 	$(PYTHON) design/size.py --tables build/gmid > build/size.txt
 	cat build/size.txt
 
+# The start-up run prints nothing until it ends, so say what it is first
 sim: size layout logic
+	@echo "sim: start-up bench (benches/startup.sp) at tt, the whole IP with the drawn core extracted, 360 ns from enable"
+	@echo "sim: it took 2 min 40 s on one core of this machine; the figures follow when it ends"
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 0
 
 netlists:
@@ -77,6 +80,11 @@ signoff:
 
 table:
 	$(PYTHON) doc/results_table.py build/signoff/bucosc/spec/values.csv --date "$$(date -u +%F)"
+
+# Processor time of each bench and fault of the last sign-off run, named by RUN
+RUN ?= signoff run signoff/bucosc.toml
+times:
+	$(PYTHON) doc/run_times.py build/signoff/bucosc --run "$(RUN)"
 
 plots: deps
 	$(PYTHON) doc/plots.py --run build/signoff/bucosc/spec

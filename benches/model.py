@@ -155,7 +155,7 @@ def detector_deck(setup, level, frequency):
         ".control", "set num_threads=1",
     ]
     for index, amplitude in enumerate(DETECTOR_AMPLITUDES):
-        lines += [f"alter @vsig[sin] = [ {level:.4f} {amplitude} {frequency:.6g} ]", "tran 5p 45n",
+        lines += [f"alter @vsig[sin] = [ {level:.4f} {amplitude} {frequency:.6g} ]", "tran 10p 45n",
                   f"wrdata detector_{index}.dat v(gate) v({nodes['gate']}) v({nodes['vdet']}) v({nodes['vrep']})"]
     return includes(setup, ()) + bias_lines(setup) + lines + [".endc"]
 

@@ -115,7 +115,12 @@ def transient(env, name, hold=None):
     source = f"vhold xdut.vctl 0 {hold}" if hold is not None else "vhold hold_free 0 0\nrhold hold_free 0 1meg"
     body = f"{source}\n.save {PROBES}\n.control\nset num_threads=1\ntran 10p 300n\nwrdata {name}.dat {PROBES}\n.endc"
     simulate(env, name, deck(env, name, body))
-    time, data = waveform.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", COLUMNS)
+    return steady(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", vdd)
+
+
+def steady(path, vdd):
+    # Take the steady state of a transient record from its last whole periods
+    time, data = waveform.read_wrdata(path, COLUMNS)
     start, stop = time[-1] - WINDOW, time[-1]
     edges = waveform.periods(time, data["coil_g"], start, stop)
     period = (edges[-1] - edges[0]) / (len(edges) - 1)

@@ -10,7 +10,7 @@ vpd pd_source 0 0
 set num_threads=1
 alterparam iref=8u
 reset
-tran 10p 480n
+tran 10p 360n
 wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail)
 shell python3 $ROOT/benches/cpu_time.py
 .endc

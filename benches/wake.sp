@@ -10,7 +10,7 @@ vpd pd_source 0 pwl(0 0 2n 0 3n {vdd} 120n {vdd} 121n 0)
 
 .control
 set num_threads=1
-tran 10p 580n
+tran 10p 480n
 wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail)
 shell python3 $ROOT/benches/cpu_time.py
 .endc

@@ -69,11 +69,13 @@ DATASHEET_END = ".. end of results table"
 # What each bench simulates, for the datasheet's source column
 SOURCES = {
     "model": "model, fitted to block benches at the same corner",
+    "envelope": "model, fitted to block benches at the same corner",
     "logic": "RTL and gate-level netlist in Icarus",
     "flow": "routed osc_ctrl in OpenROAD",
     "slicer": "slicer schematic alone",
+    "ready": "extracted core, schematic bias and slicer, osc_ctrl in d_cosim",
 }
-EXTRACTED = "extracted core, schematic bias and slicer, osc_ctrl in d_cosim"
+EXTRACTED = "extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load"
 
 
 def row_benches(configuration):
@@ -118,7 +120,7 @@ def replace_between(path, begin, end, text):
     path = Path(path)
     old = path.read_text()
     if begin not in old or end not in old:
-        raise ValueError(f"{path} has no results table markers")
+        raise ValueError(f"{path} lacks the marker lines of its generated table")
     head, rest = old.split(begin, 1)
     path.write_text(head + text + rest.split(end, 1)[1])
 

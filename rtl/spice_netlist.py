@@ -188,11 +188,11 @@ def cosimulation(verilog, library_text, image, clock="clk"):
 
 def clock_load(verilog, library_text, clock="clk"):
     # The cells on the clock in transistors, with no function behind them
-    # Each output is held low through 1 Mohm, as before ready is set, so the clock gate stays open and
-    # a bench that reads ready sees it never rise.
+    # Each output is held high through 1 Mohm, as once ready is set, so the clock gate is shut as in
+    # the steady state that the benches measure, and a bench that reads ready finds it already high.
     name, ports, driven, cells = clock_cells(verilog, library_text, clock)
     lines = [f".subckt {name} {' '.join(ports)} vdd vss", *cells,
-             *(f"rhold_{port} {port} vss 1meg" for port in driven), f".ends {name}"]
+             *(f"rhold_{port} {port} vdd 1meg" for port in driven), f".ends {name}"]
     return "\n".join(lines) + "\n", len(cells)
 
 

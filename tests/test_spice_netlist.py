@@ -111,14 +111,14 @@ def test_cosimulation_needs_its_compiled_rtl(tmp_path):
                             "--cosim", str(tmp_path / "absent.vvp")])
 
 
-def test_clock_load_keeps_the_same_cells_and_holds_ready_low():
+def test_clock_load_keeps_the_same_cells_and_holds_ready_high():
     load, count = spice_netlist.clock_load(GATED.read_text(), GATED_LIBRARY)
     cosim, _ = spice_netlist.cosimulation(GATED.read_text(), GATED_LIBRARY, "/run/gated.vvp")
     cells = [line for line in cosim.splitlines() if line.startswith("x")]
     lines = load.splitlines()
     assert count == 4
     assert [line for line in lines if line.startswith("x")] == cells
-    assert "rhold_ready ready vss 1meg" in lines
+    assert "rhold_ready ready vdd 1meg" in lines
     assert not any(line.startswith(("a", ".model")) for line in lines)
     assert lines[0] == ".subckt gated clk en ready vdd vss" and lines[-1] == ".ends gated"
 
