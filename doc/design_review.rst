@@ -77,10 +77,11 @@ the named bench at the named corner.
    * - R8
      - A whole sign-off run is long on two cores.
      - minor
-     - Benches start at 20 ns and last 480 ns, and the circuit fault is aimed at
-       the short slicer bench. osc_ctrl runs as its RTL in d_cosim with its clocked
-       cells in transistors, because the whole netlist in transistors took a start-up
-       run from 6.5 to 22.4 minutes.
+     - Benches start at 20 ns and last 360 to 600 ns at a 10 ps step, and the
+       circuit faults are aimed at the short slicer and envelope benches. osc_ctrl's
+       clocked cells are in transistors, because the whole netlist in transistors
+       took a start-up run from 6.5 to 22.4 minutes, and its RTL runs in d_cosim in
+       the ready bench alone.
      - the measured run time in the README
    * - R9
      - The envelope model cannot start from zero amplitude.
@@ -222,3 +223,31 @@ the named bench at the named corner.
        and the flat offset from the netlists, and the coupling is named
        ``FITTED_DETECTOR_COUPLING`` with the run it was fitted to.
      - ``tests/test_size.py``
+
+Review of the revised plan
+--------------------------
+
+The plan for the operating range was read once more against its budgets, by
+arithmetic on the measured run times. Its first finding is closed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A whole CI run took 62 to 65 minutes on 8 cores, against the 30 minutes
+       that CI aims at, and twelve more start-up runs would add about 108
+       CPU-minutes. The model's circuit fault reran the transistor oscillator.
+     - serious
+     - osc_ctrl's RTL runs only in the ready bench, the oscillator transients
+       take a 10 ps step, the start-up, ready and wake runs are shorter, the
+       detector deck takes a 10 ps step, and the model's fault reruns the
+       envelope bench, which runs no oscillator. Each change was adopted after one
+       run at each corner moved every figure by less than the tolerance in the
+       design notes.
+     - the run-time table in the README, generated from the CI run

@@ -27,17 +27,17 @@ def read_values(path):
     return rows
 
 
-def cells(entries):
+def cells(entries, separator=" sample ", digits=".4g", noun="mismatch samples"):
     # Give each corner its figure, and mismatch samples their range and count
     plain, samples = [], {}
     for where, value in entries:
-        corner, _, sample = where.partition(" sample ")
+        corner, _, sample = where.partition(separator)
         if sample:
             samples.setdefault(corner, []).append(value)
         else:
-            plain.append(f"{value:.4g} ({where})")
+            plain.append(f"{value:{digits}} ({where})")
     for corner, values in samples.items():
-        plain.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} mismatch samples at {corner})")
+        plain.append(f"{min(values):{digits}} to {max(values):{digits}} ({len(values)} {noun} at {corner})")
     return ", ".join(plain)
 
 
