@@ -1236,3 +1236,86 @@ at the three corners then settled in 168.5 ns (tt), 190.7 ns (slow_cold) and
 157.4 ns (fast_hot). The power-down current at tt reads 0.21 uA, against 0.055 uA
 when the bench started in power-down, because the nodes are still settling 100 ns
 after power-down is taken.
+
+Run time of CI
+--------------
+
+A whole ``bash .ci/run`` took 62 to 65 minutes on 8 cores, twice the 30 minutes
+that CI aims at. Every oscillator transient ran at a 5 ps step with osc_ctrl's RTL
+in d_cosim, and the model's circuit fault reran the transistor oscillator at every
+corner.
+
+Where the time went. Single start-up runs at tt, each ``signoff sim`` of the
+start-up bench on a copy of the project with up to four side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - osc_ctrl view and step
+     - Wall time
+     - Time points
+   * - RTL in d_cosim, 5 ps
+     - 7 min 23 s
+     - 97 100
+   * - clock-pin cells alone, 5 ps
+     - 6 min 36 s
+     - 96 000
+   * - RTL in d_cosim, 10 ps
+     - 6 min 51 s
+     - 64 100
+   * - clock-pin cells alone, 10 ps
+     - 3 min 42 s
+     - 48 200
+   * - clock-pin cells alone, 20 ps
+     - 3 min 18 s
+     - not counted
+
+Cause: d_cosim posts an event at every clk crossing, and ngspice lands a time point
+on each event, so the step restarts small twice a period and a coarser step gains
+little. A bridge delay of 100 ps in place of 1 ps (7 min 13 s) did not help. A
+20 ps step lowered the frequency by 0.3 % for 10 % less time, so 10 ps was taken.
+In the noise bench at tt (5 ps, clock-pin cells), the three 300 ns transients took
+4 min 20 s, 4 min 6 s and 4 min 47 s, and the four noise runs and the AC run 7 s
+together. In the envelope bench at tt the detector deck took 2.7 minutes of its 3.5
+minutes of block benches.
+
+Fix, each change adopted only where it moved the figures by less than the tolerance
+below:
+
+- osc_ctrl's RTL runs only in the new ready bench, which holds the two ready rows.
+  Every other bench takes the clock-load view (``rtl/spice_netlist.py --load``),
+  the same cells in transistors with ready held high through 1 Mohm, so the clock
+  gate is shut as after ready.
+- The oscillator transients take a 10 ps step, except the Q 6 start-up. There a
+  10 ps step moved the settling at slow_cold from 184.4 to 186.7 ns, over its
+  tolerance of 1.6 ns. A 5 ps run with the clock-load view gave 184.4 ns, so the
+  step and not the view moved it, and that bench keeps 5 ps.
+- The start-up and iref runs end at 360 ns, the ready run at 360 ns and the wake
+  run at 480 ns. The ready row ``ready_in_run`` is tightened from 460 to 340 ns to
+  match, since a ready that rises after the run ends gives no figure.
+- The model bench's detector deck takes a 10 ps step. The envelope bench makes the
+  model's fits and runs without the transistor oscillator, and the model's circuit
+  fault moves its row ``envelope_q15``. signoff reruns a fault's row on one core, so
+  the three corners of that bench ran one after another and took 618 s on
+  636b695. The envelope rows are held at fast_hot, where the fault raises the
+  amplitude most (150.0 mV), and ``model_q6`` and ``model_q15`` keep the model at
+  every corner.
+
+The shorter runs were checked on the records of the 636b695 run, cut at the shorter
+stop time and read again by ``benches/post_startup.py --data`` (for example
+``awk '$1 <= 360e-9' oscillator.dat``). At a 10 ps step and these stop times the
+simulation up to a time does not depend on where the run stops, so the cut record is
+the shorter run. Four runs stay as long as they were, because cutting them moved a
+figure: the Q 15 start-up at fast_hot settled in 194.4 ns instead of 156.0 ns when
+cut at 360 ns, the Q 6 start-up at slow_cold moved by 4 ns, the restart settling
+moved by 2 to 3 ns at 560 ns, and the loop-step overshoot read 17 to 29 % at 400 ns
+(the loop is still recovering). The noise bench's transients cut at 250 ns gave a
+restoring time of 19.4 ns instead of 27.9 ns at tt and an estimate 0.3 dB lower,
+over the tolerance of 0.27 dB at fast_hot, and the model bench's transistor run cut
+at 250 ns read 3.2 mV less at fast_hot, 2.6 % of the model's agreement against a
+tolerance of 0.9 %, so both keep 300 ns.
+
+Tolerance: a tenth of each row's margin at that corner, from the values of the
+be306af run in the README (those of 0185623 were the same where its run finished).
+Counts of divider edges may move by one, which is the resolution of a count in a
+100 ns window. RESULT_TEXT
