@@ -1318,4 +1318,24 @@ tolerance of 0.9 %, so both keep 300 ns.
 Tolerance: a tenth of each row's margin at that corner, from the values of the
 be306af run in the README (those of 0185623 were the same where its run finished).
 Counts of divider edges may move by one, which is the resolution of a count in a
-100 ns window. RESULT_TEXT
+100 ns window. The clean-clone run of c117efe (``bash .ci/run``, 1508 s)
+held every row, and against be306af every figure moved by less than its tolerance
+but those of four rows. Of the rest, the largest share of its tolerance was taken by
+``wake_settle`` at slow_cold (189.9 against 190.7 ns, tolerance 0.93 ns). The
+phase-noise estimate moved by 0.05 dB at most (-107.74 dBc/Hz at fast_hot). The ten
+mismatch samples read 49.91 to 51.25 % of duty and 102.7 to 109.4 mV, as before.
+The four rows that moved more:
+
+- ``function_tt`` and ``function`` at tt read 48 edges against 47, and
+  ``function_q15`` at fast_hot 50 against 49. Each is the one-edge resolution of
+  the count, because the shorter run or the frequency at a 10 ps step, 0.1 % lower,
+  puts the 100 ns window at another phase of the divider.
+- ``idd_stretch``, a stretch row missed before and after, read 0.7066 against
+  0.7059 mA, a move of 0.7 uA against a tenth of its 5.9 uA miss. The 10 ps step,
+  the shorter window and the clock-load view each take a part of it, and the parts
+  were not separated further. The binding row ``idd`` on the same figure moved by a
+  fiftieth of its tolerance.
+
+The model's circuit fault now takes 109 s (the envelope bench at fast_hot), and the
+whole fault group 111 s, against 620 s on 636b695. The run-time table in the README
+comes from the same run.

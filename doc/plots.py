@@ -94,7 +94,8 @@ def corners_plot(folder, label, out):
         time, data = waveform.read_wrdata(folder / "startup" / corner / "oscillator.dat", COLUMNS)
         starts, envelope = waveform.block_envelope(time, data["coil_g"], PERIOD, time[0], time[-1])
         axis.plot(starts * 1e9, envelope * 1e3, color=f"C{index}", label=corner)
-        figures = printed_figures(folder / "startup" / corner / "post.log")
+        # ready comes from the ready bench, the same start-up with osc_ctrl's RTL
+        figures = printed_figures(folder / "ready" / corner / "post.log")
         if "ready_ns" in figures:
             ready = EVENTS["startup"]["release"] * 1e9 + figures["ready_ns"]
             axis.axvline(ready, color=f"C{index}", linewidth=0.8, linestyle=":")
