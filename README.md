@@ -188,8 +188,8 @@ transistors made a start-up run more than three times as long. The ready bench, 
 only one that reads ready, runs the RTL beside those cells in ngspice's d_cosim. Every
 other bench takes the clock-load view, which holds ready high through 1 Mohm as once
 it is set, so the clock gate is shut as in the steady state that the benches measure.
-d_cosim cuts the analog time step at every clk edge, and so took a start-up run from
-3.7 to 6.8 minutes.
+d_cosim cuts the analog time step at every clk edge, and so took a 480 ns start-up run
+at a 10 ps step from 3.7 to 6.8 minutes.
 
 The envelope model (`model/bucosc_env.va`, compiled by OpenVAF) follows the gate
 amplitude through the describing function, the detector law, the OTA and the
