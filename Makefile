@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid size layout logic rules sim netlists check signoff table times plots pncheck mismatch crossings flow model qsweep clean
+.PHONY: all deps gmid size layout logic rules sim netlists check signoff table times plots pncheck mismatch crossings range flow model qsweep clean
 
 all: deps gmid size layout logic model
 
@@ -102,8 +102,17 @@ mismatch: size layout logic
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner slow_cold --samples 20 -j $(JOBS) --out build/mismatch/slow_cold | tee build/mismatch_slow_cold.log
 	$(SIGNOFF) sim signoff/bucosc.toml startup --corner fast_hot --samples 20 -j $(JOBS) --out build/mismatch/fast_hot | tee build/mismatch_fast_hot.log
 
+# The cases that bound the operating range, at the crossings of low supply and heat and of high supply and cold
+CROSSING_ENDS := ss_1v08_hot,ff_1v32_cold
+
+# A missed row makes signoff exit non-zero, so every part runs before the target fails.
 crossings: size layout logic
-	$(SIGNOFF) sim design/crossings.toml startup slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
+	mkdir -p build
+	status=0; \
+	$(SIGNOFF) sim design/crossings.toml startup slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log || status=1; \
+	$(SIGNOFF) sim design/crossings.toml startup_q6 --corner $(CROSSING_ENDS) --samples 0 --at iref=8u,12u -j $(JOBS) --out build/crossings_q6 | tee -a build/crossings.log || status=1; \
+	$(SIGNOFF) sim design/crossings.toml startup_q15 --corner $(CROSSING_ENDS) --samples 0 --at iref=12u -j $(JOBS) --out build/crossings_q15 | tee -a build/crossings.log || status=1; \
+	exit $$status
 
 pncheck:
 	$(PYTHON) benches/pncheck.py --out build/pncheck | tee build/pncheck.log
@@ -122,6 +131,33 @@ qsweep: model layout logic
 		$(SIGNOFF) sim signoff/bucosc.toml model --corner $$corner --out build/qsweep/$$corner | tee build/qsweep/$$corner.log || status=1; \
 		$(PYTHON) benches/model.py --qsweep build/qsweep/$$corner/spec/model/$$corner --out build/qsweep/$$corner/sweep | tee -a build/qsweep/$$corner.log || status=1; \
 	done; exit $$status
+
+# Whole operating range: start-up with coils of Q 6 and Q 15 and iref at both ends of its tolerance at each
+# corner, then wake and restart with both coils at the iref end whose start-up settled later there.
+# The record goes into doc/design_notes.rst beside the envelope model's sweep.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+RANGE_CORNERS := $(QSWEEP_CORNERS)
+RANGE_RCOIL := 17.26,7.2
+
+# signoff exits non-zero on a missed row too, so the table writer alone tells a run that failed.
+range: size layout logic model
+	mkdir -p build/range
+	@echo "range: startup_q6 and startup_q15 with iref at 8 and 12 uA at $(RANGE_CORNERS), 12 runs with -j $(JOBS)"
+	-$(SIGNOFF) sim signoff/bucosc.toml startup_q6 startup_q15 --corner $(subst $(space),$(comma),$(RANGE_CORNERS)) \
+		--samples 0 --at iref=8u,12u -j $(JOBS) --out build/range/startup | tee build/range/startup.log
+	for corner in $(RANGE_CORNERS); do \
+		irefs=$$($(PYTHON) doc/range_table.py worse-iref build/range $$corner) || irefs=8u,12u; \
+		echo "range: wake and restart at $$corner with coils of Q 6 and Q 15 (rcoil $(RANGE_RCOIL)), iref $$irefs"; \
+		$(SIGNOFF) sim signoff/bucosc.toml wake restart --corner $$corner --samples 0 --at rcoil=$(RANGE_RCOIL) \
+			--at iref=$$irefs -j $(JOBS) --out build/range/$$corner | tee build/range/$$corner.log || true; \
+	done
+	@echo "range: envelope model over coil Q and iref (make qsweep)"
+	-$(MAKE) --no-print-directory qsweep
+	$(PYTHON) doc/range_table.py table build/range --model $(RANGE_CORNERS:%=build/qsweep/%/sweep/qsweep.csv) \
+		--out build/range/range.rst --notes doc/design_notes.rst \
+		--run "make range on $$(git describe --always --dirty)" --date "$$(date -u +%F)"
 
 clean:
 	rm -rf build

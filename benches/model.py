@@ -37,6 +37,7 @@ N_REFERENCE = 250e-6
 R_PRESET = 20e3
 WINDOW = 100e-9
 SETTLE_SHARE = 1e-3
+ENABLE = 20e-9
 
 
 class BenchError(RuntimeError):
@@ -174,7 +175,7 @@ def transistor_deck(setup):
 def model_deck(setup, osdi, runs):
     # One model instance for each (name, Q, parameters)
     vdd = setup["vdd"]
-    lines = [f".temp {setup['temp']}", f"ven en 0 pulse(0 {vdd} 20n 1n 1n 1 2)"]
+    lines = [f".temp {setup['temp']}", f"ven en 0 pulse(0 {vdd} {ENABLE * 1e9:g}n 1n 1n 1 2)"]
     saves = []
     for name, q, parameters in runs:
         values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
@@ -383,7 +384,9 @@ def model_amplitudes(setup, runs):
         final, before = amplitude[-1], amplitude[late]
         if not final > 0 or abs(final - before) > SETTLE_SHARE * final:
             raise BenchError(f"the model at {name} does not settle ({before * 1e3:.3f} then {final * 1e3:.3f} mV)")
-        found[name] = {"amp": float(final), "ib": float(data[-1, 6 * index + 3]), "ctl": float(data[-1, 6 * index + 5])}
+        settle, _ = waveform.settle_or_end(time, amplitude, final, 0.1 * final, ENABLE)
+        found[name] = {"amp": float(final), "settle": settle, "ib": float(data[-1, 6 * index + 3]),
+                       "ctl": float(data[-1, 6 * index + 5])}
     return found
 
 
@@ -483,11 +486,13 @@ def run_qsweep(run_folder, out):
         envelope.write_parameters(folder / "parameters.txt", setup["corner"], parameters)
         found = model_amplitudes(setup, [(f"q{q}", q, parameters) for q in SWEEP_QS])
         for q in SWEEP_QS:
-            rows.append((setup["corner"], iref, q, found[f"q{q}"]["amp"], found[f"q{q}"]["ib"]))
-            print(f"qsweep {setup['corner']} iref={iref * 1e6:g}u q={q} amp_mv = {found[f'q{q}']['amp'] * 1e3:.2f} "
-                  f"ib_ua = {found[f'q{q}']['ib'] * 1e6:.1f}", flush=True)
-    lines = ["corner,iref_ua,q,amp_mv,ib_ua"]
-    lines += [f"{corner},{iref * 1e6:g},{q},{amp * 1e3:.3f},{ib * 1e6:.2f}" for corner, iref, q, amp, ib in rows]
+            point = found[f"q{q}"]
+            rows.append((setup["corner"], iref, q, point["amp"], point["settle"], point["ib"]))
+            print(f"qsweep {setup['corner']} iref={iref * 1e6:g}u q={q} amp_mv = {point['amp'] * 1e3:.2f} "
+                  f"settle_ns = {point['settle'] * 1e9:.1f} ib_ua = {point['ib'] * 1e6:.1f}", flush=True)
+    lines = ["corner,iref_ua,q,amp_mv,settle_ns,ib_ua"]
+    lines += [f"{corner},{iref * 1e6:g},{q},{amp * 1e3:.3f},{settle * 1e9:.2f},{ib * 1e6:.2f}"
+              for corner, iref, q, amp, settle, ib in rows]
     (out / "qsweep.csv").write_text("\n".join(lines) + "\n")
 
 

@@ -849,6 +849,13 @@ The supply current there includes osc_ctrl, whose divider flop runs at clk after
 ready. The 0.7 mA stretch row is missed at six of the nine crossings (up to
 0.922 mA at ff with wcs passives), where it gates nothing.
 
+``make crossings`` also runs the three cases that bound the operating range at the
+two crossings where low supply meets heat and high supply meets cold (ss_1v08_hot
+and ff_1v32_cold): the Q 6 start-up with iref at 8 and at 12 uA, and the Q 15
+start-up with iref at 12 uA. Their runs go to ``build/crossings_q6`` and
+``build/crossings_q15``, and their log is appended to ``build/crossings.log``. They
+have not been run yet.
+
 Wake at slow_cold after the vbn change
 --------------------------------------
 
@@ -1096,7 +1103,8 @@ Coil Q and iref sweep
 ``make qsweep`` runs the ``model`` bench at tt, slow_cold and fast_hot through
 signoff, then ``benches/model.py --qsweep`` on each run folder. The sweep repeats
 the block benches with iref at 8, 10 and 12 uA and runs the model at Q 6 to 15 in
-steps of 1. It writes ``qsweep.csv`` beside the runs.
+steps of 1. It writes ``qsweep.csv`` beside the runs, with the steady amplitude and
+the settling from en rising of each case.
 
 The table gives the model's steady gate amplitude. Every figure is from the model,
 with parameters from the block benches on the drawn core. ``make qsweep`` was not
@@ -1339,3 +1347,64 @@ The four rows that moved more:
 The model's circuit fault now takes 109 s (the envelope bench at fast_hot), and the
 whole fault group 111 s, against 620 s on 636b695. The run-time table in the README
 comes from the same run.
+
+Operating range
+---------------
+
+The datasheet states a coil Q of 6 to 15 and iref of 10 uA ±20 % at every corner.
+CI holds the three bounding cases only, so ``make range`` records the whole range
+outside CI. It runs, in this order:
+
+1. ``startup_q6`` and ``startup_q15`` with iref at 8 and 12 uA at tt, slow_cold and
+   fast_hot, twelve runs in one ``signoff sim`` with ``-j JOBS`` (4 unless you set
+   ``JOBS``).
+2. At each corner, ``wake`` and ``restart`` with coils of Q 6 and Q 15 at the iref
+   end whose start-up settled later there (the longer of its two coils). A start-up
+   that gives no figures counts as the later one. When both ends settle at the same
+   time, or neither gives figures, both ends are run.
+3. ``make qsweep``, the envelope model over coil Q and iref at each corner.
+4. ``doc/range_table.py``, which writes the tables below and ``build/range/range.rst``.
+
+The wake and restart decks keep the fixture's coil, so they take the Q 6 and Q 15
+coils through ``--at rcoil=17.26,7.2``. signoff places its ``.param`` lines after
+the deck, and ngspice takes the last one. The start-up benches set their own coil by
+alterparam and take only ``--at iref``.
+
+Amplitudes outside 70 to 130 mV (row ``amp``) and settling over 200 ns (row
+``settle``) are printed in bold with the limit they miss. Figures outside the aim
+of 75 to 125 mV and 180 ns are marked in words. signoff exits non-zero on a missed
+row as well as on a failed run, so ``make range`` ignores its exit status and reads
+each run's figures from its folder. A run that prints no figures, including a
+start-up that never grows, is listed as failed to run with its reason under the
+table, and ``make range`` then exits non-zero after writing the table. A missed limit
+is recorded and does not fail the target.
+
+The second table puts the model's steady amplitude and settling beside the start-up
+runs. The model's settling is measured as in the start-up benches, from en rising
+until the amplitude stays within 10 % of its final value. The difference is the
+model's distance from the transistor figure in percent of the transistor figure,
+printed in bold above 10 %.
+
+Two runs checked the plumbing, core extracted, on the working tree of the change
+that added the target (based on 107a7f0):
+
+- ``signoff sim signoff/bucosc.toml startup_q15 --corner tt --samples 0 --at
+  iref=12u`` read 116.4 mV, settled in 197.2 ns (over the 180 ns aim), 48 divider
+  cycles and 0.577 mA.
+- ``signoff sim signoff/bucosc.toml wake --corner tt --samples 0 --at rcoil=17.26
+  --at iref=12u`` read 108.1 mV, settled in 92.1 ns, 50 divider cycles and 1.415 mA
+  at 0.990 GHz. The run's deck ends with ``.param rcoil=17.26``, and its supply
+  current is twice the 0.707 mA of the Q 10 start-up at tt in the README's run.
+- ``python3 benches/model.py --qsweep`` on the folder of ``signoff sim
+  signoff/bucosc.toml envelope --corner tt --samples 0`` (model, fitted to block
+  benches on the drawn core) read 117.0 mV and 53.9 ns at Q 15 with 12 uA. That is
+  0.6 % above the transistors' amplitude, but 73 % under their settling, so the
+  model's settling is not a prediction of the transistors' yet. At Q 6 it read
+  95.0 mV and 193.8 ns with 8 uA, and 112.3 mV and 116.9 ns with 12 uA. The cause
+  of the settling gap was not looked for.
+
+.. range table: generated by doc/range_table.py, do not edit by hand
+
+The whole record has not been run yet.
+
+.. end of range table

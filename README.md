@@ -276,11 +276,15 @@ values of the last sign-off run, `make times RUN="..."` rewrites the run-time ta
 above from its run folders, and `make plots` redraws the plots. `make layout`
 draws the core into `build/layout/osc_core.gds`, `make logic` writes osc_ctrl for the
 transistor benches, `make model` compiles the envelope model and `make flow` takes
-osc_ctrl through the stock flow into `build/flow`. Four records are too long for CI
+osc_ctrl through the stock flow into `build/flow`. Five records are too long for CI
 and are make targets, with their results in the design notes: `make pncheck`,
 `make mismatch` (50 samples at tt and 20 at each of slow_cold and fast_hot),
-`make crossings` (the start-up and slicer benches at the crossings of the ranges)
-and `make qsweep` (the envelope model over coil Q and iref at each corner).
+`make crossings` (the start-up and slicer benches at the crossings of the ranges,
+and the three cases that bound the coil Q and iref range at two of them),
+`make qsweep` (the envelope model over coil Q and iref at each corner) and
+`make range` (start-up with coils of Q 6 and Q 15 and iref at 8 and 12 uA at each
+corner, wake and restart with both coils at the iref end that settled later, and the
+envelope model beside them).
 
 ## Layout of the project
 
