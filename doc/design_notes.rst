@@ -1352,8 +1352,8 @@ Operating range
 ---------------
 
 The datasheet states a coil Q of 6 to 15 and iref of 10 uA ±20 % at every corner.
-CI holds the three bounding cases only, so ``make range`` records the whole range
-outside CI. It runs, in this order:
+Twelve more start-up runs do not fit CI's time, so ``make range`` records the whole
+range outside CI. It runs, in this order:
 
 1. ``startup_q6`` and ``startup_q15`` with iref at 8 and 12 uA at tt, slow_cold and
    fast_hot, twelve runs in one ``signoff sim`` with ``-j JOBS`` (4 unless you set
@@ -1385,8 +1385,8 @@ until the amplitude stays within 10 % of its final value. The difference is the
 model's distance from the transistor figure in percent of the transistor figure,
 printed in bold above 10 %.
 
-Two runs checked the plumbing, core extracted, on the working tree of the change
-that added the target (based on 107a7f0):
+Three runs checked the plumbing, the transistor runs with the core extracted, on
+the working tree of the change that added the target (based on 107a7f0):
 
 - ``signoff sim signoff/bucosc.toml startup_q15 --corner tt --samples 0 --at
   iref=12u`` read 116.4 mV, settled in 197.2 ns (over the 180 ns aim), 48 divider
