@@ -114,10 +114,13 @@ xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
 * wake delay after power-down
 * 80 kohm into 1 pF crosses the inverter about 55 ns after pd falls (70 ns at slow_cold). A vbp unit charged it in 5 ns,
 * because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled.
-xchargeswitch chargetop pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* The power-on clear opens the charge path and discharges the node, so run stays low until vdd is valid.
+xchargeclear chargesupply clear vdd vdd sg13_lv_pmos w=2u l=0.13u
+xchargeswitch chargetop pd chargesupply vdd sg13_lv_pmos w=1u l=0.13u
 xcharge chargetop wake vss rppd w=0.5u l=154u b=0
 xwakecap wake vss cap_cmim w=25.8u l=25.8u
 xwakereset wake pd vss vss sg13_lv_nmos w=1u l=0.13u
+xwakeclear wake clear vss vss sg13_lv_nmos w=1u l=0.13u
 xwakebn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u
 xwakebp wakeb wake vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -128,4 +131,29 @@ xnorp1 norp wakeb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnorp2 run enb norp vdd sg13_lv_pmos w=2u l=0.13u
 xrunbn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrunbp runb run vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* power-on clear
+* clear is high until vdd is valid, whatever en and pd do, and it holds the wake node discharged above.
+* Two PMOS diodes in series pass a current that needs two PMOS thresholds, and its mirror pulls the sense
+* node up against a long NMOS whose gate is at vdd, which needs one NMOS threshold. Below the release the
+* NMOS wins by the difference of the thresholds, so the clear holds from about 0.05 V, below the 0.12 to
+* 0.16 V at which the kit's flops begin to hold a state. The mirror wins above about 0.66 V at tt (0.87 V
+* at slow_cold, 0.33 V at fast_hot). The detector stays on in power-down and draws about 0.26 uA at tt.
+xclearstack1 clearstack clearstack vdd vdd sg13_lv_pmos w=0.3u l=7.5u
+xclearstack2 vss vss clearstack clearstack sg13_lv_pmos w=0.3u l=7.5u
+xclearmirror clearsense clearstack vdd vdd sg13_lv_pmos w=2.4u l=7.5u
+* Half the mirror again once released, so the clear asserts again about 40 mV below its release.
+xclearhyst clearsense clearstack clearhyst vdd sg13_lv_pmos w=1.2u l=7.5u
+xclearhystswitch clearhyst clear vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* six long units in series, 0.15 by 240 um in all, about 0.1 uA at 1.2 V
+xclearsink1 clearsense vdd clearsink1 vss sg13_lv_nmos w=0.15u l=40u
+xclearsink2 clearsink1 vdd clearsink2 vss sg13_lv_nmos w=0.15u l=40u
+xclearsink3 clearsink2 vdd clearsink3 vss sg13_lv_nmos w=0.15u l=40u
+xclearsink4 clearsink3 vdd clearsink4 vss sg13_lv_nmos w=0.15u l=40u
+xclearsink5 clearsink4 vdd clearsink5 vss sg13_lv_nmos w=0.15u l=40u
+xclearsink6 clearsink5 vdd vss vss sg13_lv_nmos w=0.15u l=40u
+* 50 fF holds the sense node low while a fast supply step lifts the mirror's junctions
+xclearcap clearsense vss cap_cmim w=5.8u l=5.8u
+xclearinvn clear clearsense vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclearinvp clear clearsense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends bias
