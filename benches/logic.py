@@ -208,7 +208,8 @@ def main(argv=None):
     print(f"unknown_outputs = {unknown_outputs}")
 
     # Outputs that no clear reaches are a listed miss: osc_ctrl has no reset of its own, and in the
-    # IP its en is the bias block's run, which the wake delay holds low at power-up.
+    # IP its en is the bias block's run, which the power-on clear holds low from power-up until vdd is
+    # valid, whatever the en and pd pins do (rows powerup_*).
     print(f"unknown_outputs_uncleared = {uncleared}")
     print(f"cpu_s = {children_seconds():.1f}")
     return 0

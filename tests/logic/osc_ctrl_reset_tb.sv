@@ -14,7 +14,8 @@ module osc_ctrl_reset_tb;
 
     // Combination c drives en = c[0], pd = c[1] and a clock that is low, high or toggling (c / 4).
     // Cases 0 to 11 hold it from time 0, cases 12 to 23 add a pd pulse at 20 ns and cases 24 to 35
-    // an en low pulse at 20 ns, as the bias block's wake delay gives osc_ctrl at power-up.
+    // an en low pulse at 20 ns, as the bias block's power-on clear gives osc_ctrl at power-up. The
+    // cases with en high and pd low from time 0 are never cleared; in the IP the clear rules them out.
     logic [CASES-1:0] en, pd, clk;
     wire  [CASES-1:0] ready;
 
