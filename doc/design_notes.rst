@@ -1339,3 +1339,154 @@ The four rows that moved more:
 The model's circuit fault now takes 109 s (the envelope bench at fast_hot), and the
 whole fault group 111 s, against 620 s on 636b695. The run-time table in the README
 comes from the same run.
+
+Power-on clear
+--------------
+
+The wake node (80 kohm into 1 pF, charged whenever pd is low) tracks a supply ramp
+slower than about 100 ns, so with en high and pd low run followed vdd up and osc_ctrl
+was never cleared at power-up. The bias block now holds a power-on clear in a section
+of its own: its output ``clear`` is high until vdd is valid, opens the wake node's
+charge path (a 2 um PMOS in series with the pd switch) and discharges the node (a
+1 um NMOS beside the pd reset), so run stays low and osc_ctrl stays cleared whatever
+en and pd do.
+
+Circuit. Two PMOS diodes in series (0.3 by 7.5 um each, the lower one in its own
+well) pass a current that needs two PMOS thresholds. An 8-times mirror of the upper
+diode (2.4 by 7.5 um) pulls the sense node up against six long NMOS in series
+(0.15 by 40 um each) whose gates are at vdd, which need one NMOS threshold. Below the
+threshold the NMOS wins by the difference of the thresholds, so the sense node is
+low and an inverter holds ``clear`` at vdd; above it the mirror wins. A further half
+of the mirror (1.2 by 7.5 um) joins through a switch once released, for about 40 mV
+of hysteresis, and 50 fF holds the sense node low while a fast supply step lifts
+the mirror's junctions. The detector stays on in power-down.
+
+Choice of the comparison. In scratch decks of the detector alone (bare ngspice,
+DC sweeps from 0 to 1.32 V at tt, ss at -20 C and ff at 85 C), the current of a
+PMOS diode over an NMOS diode against a PMOS with its gate at vss differed by one
+NMOS threshold only, which is near 0.04 V at fast_hot (at 50 nA a square): their
+ratio stayed between 1.2 and 1.5 from 0.3 to 1.2 V there, and no sizing gave a
+threshold at all three corners. Two PMOS diodes against an NMOS with its gate at
+vdd differ by 2 V_Tp - V_Tn, and their ratio falls by a factor of 9 (fast_hot) to
+100 (slow_cold) from 0.4 to 1.0 V. The threshold still follows the process and
+temperature: 0.34 V at fast_hot to 0.87 V at slow_cold. The release must stay
+under 1.0 V at slow_cold, which sets the mirror ratio, and fast_hot then releases
+0.18 V above the flops' retention.
+
+Inverted clear. The first deck of the final detector buffered the sense node with
+two inverters, so its ``clear`` had the sense node's polarity, the hysteresis switch
+closed while the clear was asserted and gave 2 mV of hysteresis. Fix: one inverter.
+
+Current. The detector alone drew 0.18, 0.26 and 0.36 uA at 1.08, 1.2 and 1.32 V at
+tt, and 0.48 uA at 1.32 V at fast_hot (scratch deck). A divider of 1 Mohm would have
+drawn 1.4 uA, and rhigh for 5 Mohm would take about 2000 um of 0.5 um wide resistor,
+against 240 um of 0.15 um wide NMOS here.
+
+DC bench. ``benches/powerup_dc.sp`` sweeps the bias block's supply from 0 to
+1.32 V and back in 2 mV steps at every corner, en tied to vdd and pd low through
+1 kohm, and reads run against half the supply. The retention supply comes from two
+of the kit's sg13g2_dfrbpq_1 flops (osc_ctrl's flops), clock and D low and reset
+released, given 1 and 0 in their slave latches by ``.nodeset`` at 1.32 V. Their
+supply is swept down first on its own, with the bias block unpowered: on the bias
+block's supply the first operating point at 1.32 V needed source stepping, which lost
+the given states, and both flops read 0 at the top. At slow_cold below about 0.25 V
+the currents are under 1 pA, and a few isolated points of the bias block's sweep
+converge only to a solution with run and ``clear`` near half the supply (even with
+1 mV or 0.5 mV steps, ``rshunt`` or ``abstol=1e-15``), so the lowest supply from which
+the clear holds run low is taken from the ramp, not the DC sweep.
+
+Ramp bench. ``benches/powerup_ramp.sp`` ramps the supply of the bias block and
+osc_ctrl's RTL view (``build/logic/osc_ctrl.spice``, d_cosim) from 0 over 1 us,
+with en tied to vdd and pd low through 1 kohm, and a 1 GHz pulse of 30 ps edges
+through 500 ohm into clk from the start, for 1.6 us. On a 1 us ramp every node sits
+near half the supply until about 0.3 V, because the devices pass too little current
+to move them, so run and ready are judged from where ``clear`` first stands within
+10 % of the supply. The release lags the DC threshold by 230 to 300 ns on this ramp,
+because the stack current charges the mirror's 230 fF of gate on its way to the
+threshold: at slow_cold the clear lets go 33 ns after the supply reaches 1.08 V.
+osc_ctrl's RTL view reads its inputs at half the corner's supply, so it cannot show
+a flop that powers up in a wrong state; the DC rows hold the clear over the supplies
+at which the kit's flops keep a state.
+
+Figures, schematic bias and kit cells, ``signoff sim signoff/bucosc.toml powerup_dc``
+and ``powerup_ramp`` with ``--samples 0`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - flops' retention supply (V)
+     - 0.127
+     - 0.115
+     - 0.157
+   * - release going up (V)
+     - 0.667
+     - 0.869
+     - 0.341
+   * - assertion going down (V)
+     - 0.625
+     - 0.829
+     - 0.309
+   * - ramp: supply where the clear stands firm (V)
+     - 0.441
+     - 0.650
+     - 0.225
+   * - ramp: release (ns, supply in V)
+     - 798.5 (0.958)
+     - 1033.3 (1.08)
+     - 566.5 (0.748)
+   * - ramp: run up after the release (ns)
+     - 68.5
+     - 78.3
+     - 58.9
+   * - ramp: ready after the release (ns)
+     - 327.0
+     - 337.2
+     - 318.1
+   * - ramp: clk edges from run to ready
+     - 259
+     - 259
+     - 260
+   * - ramp: processor time (s)
+     - 372.5
+     - 376.6
+     - 466.8
+
+ready and run stayed low while the clear was asserted at every corner (0 ns high).
+The 260 edges at fast_hot hold one edge more than at the other corners, because
+run crosses half the ramping supply (0.41 V) 0.71 ns before it reaches the fixed
+0.66 V at which osc_ctrl's RTL view reads it, and one clk edge falls between (read
+from the same records; 0.12 ns and no edge at tt, none at slow_cold, where the
+ramp has ended). The DC bench took 7.3 s at tt, 41.6 s at slow_cold and 3.2 s at
+fast_hot of processor time on the committed deck, which gave the same figures as the
+design runs. The ramp at tt ran for 1.4 us, before the deck was lengthened to 1.6 us
+so that ready rises within the run at slow_cold; its figures are those of the
+committed post script on that record, and the other two corners ran the committed
+deck. Each ramp run takes about 6 to 8 minutes, most of it in d_cosim's cuts of the
+time step at every clk edge.
+
+Wake and power-down current after the change, ``signoff sim signoff/bucosc.toml
+wake --corner X --samples 0``: ``wake_settle`` read 168.73 ns at tt, 190.99 ns at
+slow_cold and 157.63 ns at fast_hot (168.7, 189.9 and 157.6 ns in the results table
+of c117efe); the 1.1 ns at slow_cold is the series switch in the charge path.
+``idd_off`` read 0.4724 uA at tt (0.2132 uA before), 0.2858 uA at slow_cold and
+2.482 uA at fast_hot; its row holds at tt only, and no run before the change gives
+the other two corners. The detector's own share at fast_hot is about 0.48 uA
+(scratch deck above).
+
+The start-up bench at tt (``signoff sim signoff/bucosc.toml startup --corner tt
+--samples 0``), which starts from an operating point with the supply on, found the
+clear released and started as before: settling 120.69 ns, amplitude 106.0 mV,
+0.70688 mA running (0.7066 mA before, the detector's 0.3 uA) and 227.24 uA in
+standby. The stretch row ``idd_stretch`` stays missed, by 6.9 uA.
+
+Not run: a whole ``signoff run``; the ready, restart and start-up benches at
+slow_cold and fast_hot and the start-up benches with other coils and iref; mismatch
+of the detector; corners other than the three of the limits, except in the scratch
+decks of the detector alone (release 0.616 V and assertion 0.562 V at ss and 85 C,
+0.650 and 0.610 V at ff and -20 C); a ramp slower than 1 us, which the DC sweep stands
+for; layout.
+
