@@ -6,7 +6,7 @@ xbias vdd vss iref en pd vbp vbn vbnota vcasc vcascon vref vctl run bias
 xslicer vdd vss coil_g run clk slicer
 
 * clock qualifier, synthesised on the kit's standard cells by make logic
-* Its en is the wake-delayed run, which holds it clear at power-up whatever the en pin does. Each
+* Its en is run, which the bias block's power-on clear holds low until vdd is valid. Each
 * bench includes one of its two views: the RTL in d_cosim where ready is read, else the clock's load.
 xctrl clk run pd ready vdd vss osc_ctrl
 

@@ -103,7 +103,8 @@ Modes
 The supply current of each mode is in the results table (rows idd_off, idd_standby and
 idd). The wake delay holds the part in standby for about 55 ns after pd falls (70 ns at
 slow_cold, from the bias block's design runs), so a part that leaves power-down with en already high still starts from the
-preset. The same delay holds osc_ctrl clear at power-up.
+preset. At power-up a power-on clear holds run low, and so osc_ctrl clear, until the
+supply is valid (see Power-up below).
 
 Operating conditions
 --------------------
@@ -135,6 +136,22 @@ ready_after_settle). Use the clock once ready is high. ready falls at once when 
 falls or pd rises, and the count starts again at the next enable. If you release pd
 with en already high, the part stays in standby for the wake delay and then starts as
 above (row wake_settle).
+
+Power-up. A power-on clear in the bias block holds run low, the wake delay discharged
+and osc_ctrl cleared until vdd is valid, whatever en and pd do, so ready cannot rise
+before 256 clock edges have been counted from a cleared state. On DC sweeps of the
+supply it releases going up at 0.667 V at tt, 0.869 V at slow_cold and 0.341 V at
+fast_hot, and asserts again going down at 0.625, 0.829 and 0.309 V, above the
+0.127, 0.115 and 0.157 V at which the kit's flops begin to hold a state (rows
+powerup_release, powerup_release_retention and powerup_reassert). With vdd ramped
+from 0 over 1 us, en tied to vdd and pd low, ready stayed low until the release and
+rose 327.0, 337.2 and 318.1 ns after it, the wake delay and 259 or 260 clock edges of
+a 1 GHz clock (rows powerup_ready_low, powerup_run_low, powerup_ready_edges and
+powerup_ready_delay). On that ramp the release lags the DC level and came at 0.958 V,
+1.08 V and 0.748 V. These figures are schematic, from ``signoff sim`` of the
+powerup_dc and powerup_ramp benches (bias block and osc_ctrl's RTL view alone) at
+each corner on the power-on clear's first commit. The clear stays on in power-down
+and adds about 0.26 uA to idd_off at tt (0.4724 uA in all, wake bench).
 
 osc_ctrl keeps its divider flop running at clk after ready, which draws about 50 uA
 of the run current (47.6 uA in a scratch deck of osc_ctrl alone on a 0.95 GHz clock,

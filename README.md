@@ -64,8 +64,8 @@ in every testbench.
 
 After pd falls, the bias block holds standby for a wake time of about 55 ns, so a
 part that leaves power-down with en already high still starts from the preset.
-osc_ctrl takes its enable from the same wake-delayed run, which holds it clear at
-power-up whatever the en pin does.
+osc_ctrl takes its enable from the same run, which a power-on clear in the bias
+block holds low until the supply is valid, whatever en and pd do.
 
 ## Results
 
