@@ -40,4 +40,4 @@ xdut vdd 0 coil_g coil_d iref en pd clk ready bucosc
 vdivider vdd_divider 0 {vdd}
 xdivider divq divqn clk divqn vdd_divider vdd_divider 0 sg13g2_dfrbp_1
 
-.save v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail)
+.save v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_mirror)

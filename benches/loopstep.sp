@@ -14,7 +14,7 @@ xloss loss_node coil_d 0 rppd w=1u l=12u b=0
 .control
 set num_threads=1
 tran 10p 480n
-wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail)
+wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_mirror)
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

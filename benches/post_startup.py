@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import waveform  # noqa: E402
 
-COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail"]
+COLUMNS = ["coil_g", "coil_d", "clk", "divq", "supply", "vctl", "tail", "mirror"]
 WINDOW = 100e-9
 
 # Event times and idle windows, as the decks set them
@@ -37,6 +37,7 @@ def figures(path, mode, vdd, ready=False):
     supply = -waveform.mean_over(time[steady], data["supply"][steady])
     control = waveform.mean_over(time[steady], data["vctl"][steady])
     tail = waveform.mean_over(time[steady], data["tail"][steady])
+    mirror = waveform.mean_over(time[steady], data["mirror"][steady])
     out = {
         "f_ghz": frequency / 1e9,
         "amp_mv": final * 1e3,
@@ -46,6 +47,8 @@ def figures(path, mode, vdd, ready=False):
         "vds_min_mv": waveform.window(time, data["coil_d"], start, stop)[1].min() * 1e3,
         "vctl_mv": control * 1e3,
         "ctl_margin_mv": min(control - tail, vdd - control) * 1e3,
+        # The input pair's drain sits at vctl on one side and at the mirror node on the other.
+        "ota_vds_mv": (min(control, mirror) - tail) * 1e3,
     }
 
     # Take the idle current before the release: standby in startup, power-down in wake

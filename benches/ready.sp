@@ -10,7 +10,7 @@ vpd pd_source 0 0
 .control
 set num_threads=1
 tran 10p 360n
-wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(ready)
+wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_mirror) v(ready)
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

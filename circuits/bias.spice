@@ -7,13 +7,38 @@ xpdbp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* reference diode
-* one vbp unit: 10 uA at 1 uA/um
-xreference vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* iref diode
+* iref holds vbp only through the wake delay (below), so no current of the IP follows its tolerance.
+xreference irefgate irefgate vdd vdd sg13_lv_pmos w=10u l=1u
 * Disconnect the pin in power-down so the external sink draws nothing through the diode.
-xpinn vbp pdb iref vss sg13_lv_nmos w=4u l=0.13u
-xpinp vbp pd iref vdd sg13_lv_pmos w=8u l=0.13u
-xparkp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpinn irefgate pdb iref vss sg13_lv_nmos w=4u l=0.13u
+xpinp irefgate pd iref vdd sg13_lv_pmos w=8u l=0.13u
+xparkp irefgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* V_GS over R reference
+* Sets vbp for every unit of the IP at I = V_GS(xrefsense) / R, about 10 uA at tt, 11 at slow_cold
+* and 9 at fast_hot, independent of iref. As 4 iref units the control tail gave M1 0.98 mA at
+* slow_cold with 8 uA, too little to start a Q 6 coil, and 1.77 mA at fast_hot with 12 uA.
+* The rppd ratios set the detector offset and the cascode drop, so those follow V_GS alone.
+xrefsense refdrain refres vss vss sg13_lv_nmos w=8u l=2u
+xrefres refres vss vss rppd w=0.5u l=57u b=0
+xreffollow vbp refdrain refres vss sg13_lv_nmos w=4u l=0.5u
+xrefdiode vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u
+xreffeed refdrain vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* Kick it out of its zero-current state, and stop once a copy of vbp's current lifts refon. A constant
+* kick of a fifth of iref raised the reference by 4 %, which alone took the wake at slow_cold from 170
+* to 203 ns through a larger start overshoot.
+xrefon refon vbp vdd vdd sg13_lv_pmos w=2u l=1u
+xrefonsink refon vdd vss vss sg13_lv_nmos w=0.15u l=40u
+xrefkickgate kicksource pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrefkick refdrain refon kicksource vdd sg13_lv_pmos w=1u l=1u
+* Park both sides in power-down, where the loop would otherwise hold itself on.
+xrefpark refdrain pd vss vss sg13_lv_nmos w=1u l=0.13u
+xrefparkp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Tie vbp to the iref diode until the wake delay ends. The reconnecting pin then pulls the whole vbp
+* net down at once, which the reference alone took 60 ns to do at slow_cold, so the preset was late.
+xrefboostn vbp wakeb irefgate vss sg13_lv_nmos w=2u l=0.13u
+xrefboostp vbp wake irefgate vdd sg13_lv_pmos w=2u l=0.13u
 
 * NMOS reference of the sinks
 * The diode's drain is lifted by a follower to about 0.7 V, near the drains of the units it sets.
@@ -51,10 +76,16 @@ xliftcapt taildrain vss cap_cmim w=12.9u l=12.9u
 xparkt vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 xparktdrain taildrain pd vss vss sg13_lv_nmos w=1u l=0.13u
 
+* OTA and steering reference
+* 5 uA lifts the OTA's mirror level 70 mV above its 10 uA level, which kept the input pair's drains at
+* 0.18 V at slow_cold, under its 0.19 V saturation voltage. The slower slew costs Q 15 about 10 ns.
+xfeedota otaref vbp vdd vdd sg13_lv_pmos w=5u l=1u
+xdiodeota otaref otaref vss vss sg13_lv_nmos w=8u l=2u
+
 * steering reference of the control stage
 * Copy the OTA load at its own current density, so the loop balances with the OTA output at its mirror
 * level. The OTA gain is only about 25, and any other level leaves a corner-dependent input offset.
-xsinkref vref vbnref vss vss sg13_lv_nmos w=8u l=2u
+xsinkref vref otaref vss vss sg13_lv_nmos w=8u l=2u
 xloadref1 vref vref sourceref1 vdd sg13_lv_pmos w=24u l=1u ng=4
 xloadref2 vref vref sourceref2 vdd sg13_lv_pmos w=24u l=1u ng=4
 xdegenref1 vdd sourceref1 vss rppd w=0.5u l=77u b=0
@@ -67,7 +98,7 @@ xdegenref2 vdd sourceref2 vss rppd w=0.5u l=77u b=0
 xcascswitch cascsupply pd vdd vdd sg13_lv_pmos w=4u l=0.13u
 xrcasc cascsupply casctop vss rppd w=0.5u l=48u b=0
 xdiodecasc vcascon vcascon casctop vdd sg13_lv_pmos w=4u l=0.13u
-xsinkcasc1 vcascon vbnref vss vss sg13_lv_nmos w=8u l=2u
+xsinkcasc1 vcascon refres vss vss sg13_lv_nmos w=8u l=2u
 * 2 pF reservoir: the cascode gates take their charge from it at enable, so the current
 * steps on within a nanosecond and the step itself kicks the tank
 xcascres vcascon vss cap_cmim w=36.5u l=36.5u
@@ -79,10 +110,11 @@ xpasscascp vcascon runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
 xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * preset of the control node
-* Replica of the control stage whose dump side is 24 control units, half fed, so the control node
-* starts about n U_T ln 24 above vref, where the control stage passes 92% of its tail. A Q 6 coil needs
+* Replica of the control stage whose dump side is 8 control units, half fed, so the control node
+* starts about n U_T ln 8 above vref, where the control stage passes 80% of its tail. A Q 6 coil needs
 * 1.1 mA before it grows, and the OTA raises the control node only at gm times the detector offset,
-* while it pulls it down at its whole tail once the amplitude is high.
+* while it pulls it down at its whole tail once the amplitude is high. With 24 units (92 %) a Q 15
+* coil at fast_hot overshot to 325 mV and settled in 181 ns.
 xpretail1 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail2 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail3 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
@@ -90,7 +122,7 @@ xpretail4 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail5 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail6 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
-xpredump vdd vref pretail vss sg13_lv_nmos w=240u l=0.5u ng=24
+xpredump vdd vref pretail vss sg13_lv_nmos w=80u l=0.5u ng=8
 xfeedpre1 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
 xfeedpre2 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
 xfeedpre3 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
@@ -108,16 +140,17 @@ xpresetoffp vbppre runb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xparkctl vctl pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OTA tail gate, off outside run so the preset is not loaded
-xotapass vbnref run vbnota vss sg13_lv_nmos w=1u l=0.13u
+xotapass otaref run vbnota vss sg13_lv_nmos w=1u l=0.13u
 xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wake delay after power-down
-* 80 kohm into 1 pF crosses the inverter about 55 ns after pd falls (70 ns at slow_cold). A vbp unit charged it in 5 ns,
-* because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled.
+* 96 kohm into 1 pF crosses the inverter about 70 ns after pd falls (90 ns at slow_cold). A vbp unit charged it in 5 ns,
+* because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled. With
+* 80 kohm run rose at slow_cold while the preset was still 35 mV above its level, and the start overshot.
 * The power-on clear opens the charge path and discharges the node, so run stays low until vdd is valid.
 xchargeclear chargesupply clear vdd vdd sg13_lv_pmos w=2u l=0.13u
 xchargeswitch chargetop pd chargesupply vdd sg13_lv_pmos w=1u l=0.13u
-xcharge chargetop wake vss rppd w=0.5u l=154u b=0
+xcharge chargetop wake vss rppd w=0.5u l=185u b=0
 xwakecap wake vss cap_cmim w=25.8u l=25.8u
 xwakereset wake pd vss vss sg13_lv_nmos w=1u l=0.13u
 xwakeclear wake clear vss vss sg13_lv_nmos w=1u l=0.13u

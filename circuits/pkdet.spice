@@ -21,8 +21,9 @@ xgatebias bias gate vss rppd w=0.5u l=19u b=0
 xdetector vss gate follower follower sg13_lv_pmos w=20u l=0.15u ng=8
 * one vbp unit: 10 uA
 xsourcedet vdet vbp vdd vdd sg13_lv_pmos w=10u l=1u
-* 14 mV at 10 uA, the flat part of the offset. It follows iref but not temperature, and the
-* density ratio below is the part that follows temperature but not iref.
+* 14 mV at 10 uA, the flat part of the offset. vbp is a V_GS over rppd reference, so this part
+* follows neither iref nor the resistor's corner, and it falls with temperature while the density
+* ratio below rises.
 xoffset vdet follower vss rppd w=2u l=11u b=0
 * 0.3 pF: hold pole near 100 MHz at fast_hot
 xholddet follower vss cap_cmim w=14u l=14u

@@ -74,6 +74,10 @@ SOURCES = {
     "flow": "routed osc_ctrl in OpenROAD",
     "slicer": "slicer schematic alone",
     "ready": "extracted core, schematic bias and slicer, osc_ctrl in d_cosim",
+    "startup_q6": "extracted core, schematic bias and slicer, osc_ctrl in d_cosim",
+    "startup_q15": "extracted core, schematic bias and slicer, osc_ctrl in d_cosim",
+    "powerup_dc": "bias schematic and the kit's flops",
+    "powerup_ramp": "bias schematic, osc_ctrl in d_cosim",
 }
 EXTRACTED = "extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load"
 

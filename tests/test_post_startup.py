@@ -17,7 +17,7 @@ STEP = 10e-12
 STOP = 300e-9
 
 
-def record(path, idle_ua, run_ma, amp=AMP, release=20e-9, ready=False, ready_at=None):
+def record(path, idle_ua, run_ma, amp=AMP, release=20e-9, ready=False, ready_at=None, vctl=0.7, mirror=0.65):
     # A 1 GHz sine that grows from the release with a 20 ns time constant, a clock at
     # its zero crossings, a divider at half its rate, and the supply's idle and run currents
     time = np.arange(0, STOP + STEP / 2, STEP)
@@ -27,9 +27,9 @@ def record(path, idle_ua, run_ma, amp=AMP, release=20e-9, ready=False, ready_at=
     clk = np.where(np.sin(2 * np.pi * F0 * time) > 0, VDD, 0.0)
     divq = np.where(np.sin(np.pi * F0 * time) > 0, VDD, 0.0)
     supply = -np.where(time < release, idle_ua * 1e-6, run_ma * 1e-3)
-    vctl = np.full_like(time, 0.7)
+    control = np.full_like(time, vctl)
     tail = np.full_like(time, 0.3)
-    columns = [coil_g, coil_d, clk, divq, supply, vctl, tail]
+    columns = [coil_g, coil_d, clk, divq, supply, control, tail, np.full_like(time, mirror)]
     if ready:
         columns.append(np.zeros_like(time) if ready_at is None else np.where(time >= ready_at, VDD, 0.0))
     table = np.column_stack([part for column in columns for part in (time, column)])
@@ -69,6 +69,15 @@ def test_amplitude_frequency_and_settling(tmp_path):
     assert out["settle_ns"] == pytest.approx(20 * np.log(10), abs=2)
     assert out["settled"] == 1
     assert out["div_cycles"] >= 49
+
+
+def test_ota_drain_voltage_from_the_lower_side(tmp_path):
+    # Unequal sides in both orders: the lower of vctl and the mirror node, less the tail
+    out = post_startup.figures(record(tmp_path / "mirror_low.dat", 200, 0.6, vctl=0.7, mirror=0.55), "startup", VDD)
+    assert out["ota_vds_mv"] == pytest.approx(250, abs=0.5)
+    assert out["ctl_margin_mv"] == pytest.approx(400, abs=0.5)
+    out = post_startup.figures(record(tmp_path / "control_low.dat", 200, 0.6, vctl=0.45, mirror=0.6), "startup", VDD)
+    assert out["ota_vds_mv"] == pytest.approx(150, abs=0.5)
 
 
 def test_release_before_the_idle_window_ends_is_not_idle(tmp_path):

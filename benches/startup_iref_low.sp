@@ -1,17 +1,0 @@
-* bucosc start-up with iref 20 % low
-.include fixture.inc
-.include ../build/logic/osc_ctrl_load.spice
-
-* Enable at 20 ns, power-down held low
-ven en_source 0 pulse(0 {vdd} 20n 1n 1n 1 2)
-vpd pd_source 0 0
-
-.control
-set num_threads=1
-alterparam iref=8u
-reset
-tran 10p 360n
-wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail)
-shell python3 $ROOT/benches/cpu_time.py
-.endc
-.end
