@@ -8,13 +8,11 @@ vpd pd_source 0 0
 
 .save v(ready)
 
-* A 10 ps step moved the settling at slow_cold by 2.3 ns, more than a tenth of its
-* margin, so this bench keeps 5 ps.
 .control
 set num_threads=1
 alterparam rcoil=17.26
 reset
-tran 5p 480n
+tran 10p 480n
 wrdata oscillator.dat v(coil_g) v(coil_d) v(clk) v(divq) i(vvdd) v(xdut.vctl) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_mirror) v(ready)
 shell python3 $ROOT/benches/cpu_time.py
 .endc

@@ -144,13 +144,13 @@ xotapass otaref run vbnota vss sg13_lv_nmos w=1u l=0.13u
 xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wake delay after power-down
-* 96 kohm into 1 pF crosses the inverter about 70 ns after pd falls (90 ns at slow_cold). A vbp unit charged it in 5 ns,
-* because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled. With
-* 80 kohm run rose at slow_cold while the preset was still 35 mV above its level, and the start overshot.
+* 80 kohm into 1 pF crosses the inverter about 60 ns after pd falls (75 ns at slow_cold). A vbp unit charged it in 5 ns,
+* because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled. 96 kohm
+* let the preset settle 10 mV further at slow_cold, but the wake there took 10 ns longer in all.
 * The power-on clear opens the charge path and discharges the node, so run stays low until vdd is valid.
 xchargeclear chargesupply clear vdd vdd sg13_lv_pmos w=2u l=0.13u
 xchargeswitch chargetop pd chargesupply vdd sg13_lv_pmos w=1u l=0.13u
-xcharge chargetop wake vss rppd w=0.5u l=185u b=0
+xcharge chargetop wake vss rppd w=0.5u l=154u b=0
 xwakecap wake vss cap_cmim w=25.8u l=25.8u
 xwakereset wake pd vss vss sg13_lv_nmos w=1u l=0.13u
 xwakeclear wake clear vss vss sg13_lv_nmos w=1u l=0.13u

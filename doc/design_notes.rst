@@ -1348,6 +1348,76 @@ The model's circuit fault now takes 109 s (the envelope bench at fast_hot), and 
 whole fault group 111 s, against 620 s on 636b695. The run-time table in the README
 comes from the same run.
 
+Bias over the iref tolerance
+----------------------------
+
+With a Q 6 coil and iref at 8 uA the oscillator never started at slow_cold. The
+control tail was four iref units, so the full-on bound followed iref one for one (M1
+0.98 mA at slow_cold with 8 uA, 1.77 mA at fast_hot with 12 uA). The same weakness
+left two rows in ``signoff/pending``: Q 6 with 12 uA at slow_cold settled in 271.4 ns
+with the OTA's input pair in triode, and Q 15 with 12 uA at fast_hot reached
+132.2 mV because the flat part of the detector offset was an iref copy in rppd.
+
+Every current of the IP now comes from a V_GS over R reference in the bias block
+(``xrefsense`` at about 10 uA in 31 kohm of rppd). iref holds vbp only while the
+wake delay runs. The reference's current falls with temperature (about 11 uA at
+slow_cold and 9 uA at fast_hot), which is the direction the full-on bound needs.
+The detector, the replica, the cascode drop and the tail take their currents from
+it, so the offset and the cascode drop are V_GS times a ratio of rppd and follow
+neither iref nor the resistor's corner.
+
+The attempts, each on the extracted core with ``signoff sim`` at the named corner
+(Q 6 at slow_cold, Q 15 at fast_hot, iref as given):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Q 6, 8 uA
+     - Q 6, 12 uA
+     - Q 15, 12 uA
+     - Other figures
+   * - 1. Follower from the lifted NMOS diode into rppd, feeding the control tail (DC only)
+     - M1 1.21 mA at full-on
+     - M1 1.42 mA
+     -
+     - coil shorted at fast_hot with 12 uA: 2.03 mA. The follower's gate is two
+       iref-biased V_GS, so the bound still moved 18 % over the iref range.
+   * - 2. Self-biased V_GS over R reference, control tail only
+     - no start: 2.95 mV at 30 ns, 0.01 mV from 300 ns, supply 1.43 mA
+     - 72.1 mV, 271.4 ns
+     - 131.3 mV, 140.8 ns
+     - coil shorted: 1.817 mA. At 8 uA the cascode drop (25 kohm from an iref
+       sink) fell to 0.2 V, the csrc units left saturation and the 32 short
+       cascodes loaded coil_d.
+   * - 3. Detector, keep-alive unit and cascode sink on the reference too
+     - 91.5 mV, 50.5 ns
+     - 82.0 mV, 181.4 ns
+     - 120.1 mV, 164.1 ns
+     - The OTA still followed iref. At 12 uA its input pair had 226 mV of drain
+       voltage and the amplitude drifted down over 300 ns.
+   * - 4. OTA, steering reference and preset on the reference (nothing follows iref)
+     - as 12 uA
+     - 88.2 mV, 170.7 ns
+     - 118.1 mV, 165.1 ns
+     - OTA input pair 237 mV with Q 6 and 179 mV with Q 10 at slow_cold, under
+       its saturation voltage.
+   * - 5. OTA and steering reference at 7 uA
+     - as 12 uA
+     - 91.2 mV, 153.7 ns
+     - 117.1 mV, 173.2 ns
+     - A whole ``signoff run`` of this circuit: wake settled in 253 to 270 ns at
+       every corner, because the reference took 60 ns to pull the vbp net down
+       after power-down and the preset came late (start overshoot to 262 mV).
+   * - 6. OTA at 5 uA, preset at 12 dump units (86 %), vbp tied to the iref diode through the wake delay
+     - as 12 uA
+     - 91.8 mV, 41.1 ns
+     - 116.2 mV, 171.1 ns
+     - wake 202.9 ns at slow_cold. A constant start-up kick of a fifth of iref
+       had raised the reference by 4 %; without it the wake took 170 ns.
+
+FINAL_ATTEMPT
+
 Operating range
 ---------------
 

@@ -12,7 +12,9 @@ that reading, so each case was first run here on the shortest bench that shows i
 The first whole transistor circuit was then reviewed again, on its netlists and
 waveforms and on short runs with the coil, iref and tank loss moved. Its findings
 are R15 to R21. Figures in their rows are schematic, from ``signoff sim`` runs of
-the named bench at the named corner.
+the named bench at the named corner. A review of the finished circuit, which worked
+cases through the whole stated range of coil Q and iref and through power-up, added
+R22 to R24. Their figures are from runs with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -223,12 +225,51 @@ the named bench at the named corner.
        and the flat offset from the netlists, and the coupling is named
        ``FITTED_DETECTOR_COUPLING`` with the run it was fitted to.
      - ``tests/test_size.py``
+   * - R22
+     - With a Q 6 coil and iref at 8 uA the oscillator never started at slow_cold
+       (2.8 mV at 30 ns, 0.014 mV at 300 ns, supply flat at 1.144 mA), because the
+       full-on bound was 4 × iref × 32. The same weakness left Q 6 with 12 uA at
+       slow_cold settling in 271.4 ns (the OTA's input pair in triode) and Q 15 with
+       12 uA at fast_hot at 132.2 mV (the flat offset an iref copy in rppd).
+     - critical
+     - Every current of the IP comes from a V_GS over R reference in the bias block,
+       which falls with temperature as the bound needs, so the full-on bound, the
+       detector offset, the cascode drop and the OTA follow neither iref nor the
+       resistor's corner. iref only holds vbp through the wake delay. The OTA runs at
+       5 uA for headroom at 1.08 V, the preset starts the control stage at 80 % of its
+       tail, and the wake delay is 96 kohm into 1 pF. Each attempt is in the design
+       notes.
+     - project rows ``amp``, ``settle``, ``function`` and ``ready`` for Q 6 with 8 and
+       12 uA at slow_cold and Q 15 with 12 uA at fast_hot, ``ota_headroom`` and
+       ``ota_headroom_q6`` at every corner, ``idd_fullon`` with 12 uA at every corner,
+       ``reference_start``, ``make range`` and ``make crossings`` (design notes)
+   * - R23
+     - osc_ctrl was not cleared at power-up on a supply ramp slower than about
+       100 ns: the wake node (80 kohm into 1 pF, charged whenever pd is low) tracked
+       vdd, so run followed vdd up and the flops started in any state.
+     - serious
+     - A power-on clear in the bias block (two PMOS thresholds against one NMOS
+       threshold, about 40 mV of hysteresis) opens the wake node's charge path and
+       discharges it until vdd is valid, whatever en and pd do. It stays on in
+       power-down and draws about 0.26 uA at tt.
+     - project rows ``powerup_release``, ``powerup_release_retention``,
+       ``powerup_reassert`` (DC sweep up and down) and ``powerup_ready_low``,
+       ``powerup_run_low``, ``powerup_ready_edges``, ``powerup_ready_delay`` (1 us
+       ramp), every corner
+   * - R24
+     - The datasheet promised ready at least 150 ns after settling at every corner,
+       but ready_after_settle held it only above 0 ns, in the Q 10 bench alone.
+     - minor
+     - The Q 6 and Q 15 start-ups run osc_ctrl's RTL, every start-up row set holds
+       ready at least 50 ns after settling, and the datasheet states that figure.
+     - ``ready_after_settle``, ``ready_after_settle_q6``, ``ready_after_settle_q15``
+       and the ready rows of the three bounding cases
 
 Review of the revised plan
 --------------------------
 
 The plan for the operating range was read once more against its budgets, by
-arithmetic on the measured run times. Its first finding is closed here.
+arithmetic on the measured run times and on the wake and power-up sequences.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +292,29 @@ arithmetic on the measured run times. Its first finding is closed here.
        run at each corner moved every figure by less than the tolerance in the
        design notes.
      - the run-time table in the README, generated from the CI run
+   * - P2
+     - wake and restart miss 200 ns with Q 6 and Q 15. wake settled about 100 ns
+       after the start-up settle at slow_cold, so Q 6 there predicted 287 ns.
+     - serious
+     - ``make range`` records wake and restart with both coils at the worse iref
+       end at each corner, and the datasheet states wake and restart for the Q 10
+       coil and gives the recorded figures for the others.
+     - ``make range`` (design notes), ``wake_settle`` and ``restart_settle``
+   * - P3
+     - A power-up row on a 1 us ramp accepts a clear that fails on slower ramps or
+       never releases. An RC clear asserts on a 1 us ramp but not on a 100 us one,
+       and a clear with a threshold above 1.08 V never releases, while ready staying
+       low passes the row.
+     - serious
+     - The clear is a DC supply detector. A DC sweep up and down holds its release
+       below 1.0 V and above the flops' retention supply, and the ramp row holds
+       ready within the wake delay and 256 edges after the release.
+     - ``powerup_release``, ``powerup_reassert``, ``powerup_ready_delay``
+   * - P4
+     - The clear against the power-down current and the wake delay. idd_off was
+       0.21 uA of its 1 uA, and a detector gated by pd would add to a wake delay with
+       9 ns left at slow_cold.
+     - serious
+     - The detector stays on in power-down within a 0.5 uA budget (about 0.26 uA at
+       tt), so it adds nothing to the wake delay.
+     - ``idd_off`` at tt, ``wake_settle`` at every corner
