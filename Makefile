@@ -98,9 +98,9 @@ JOBS ?= 4
 CROSSINGS := ff_1v08_hot,ss_1v08_hot,ff_1v32_cold,tt_1v08_cold,tt_1v32_cold,tt_1v08_hot,tt_1v32_hot,ff_wcs,ss_bcs
 
 mismatch: size layout logic
-	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 50 -j $(JOBS) --out build/mismatch/tt | tee build/mismatch_tt.log
-	$(SIGNOFF) sim signoff/bucosc.toml startup --corner slow_cold --samples 20 -j $(JOBS) --out build/mismatch/slow_cold | tee build/mismatch_slow_cold.log
-	$(SIGNOFF) sim signoff/bucosc.toml startup --corner fast_hot --samples 20 -j $(JOBS) --out build/mismatch/fast_hot | tee build/mismatch_fast_hot.log
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner tt --samples 50 --at iref=10u -j $(JOBS) --out build/mismatch/tt | tee build/mismatch_tt.log
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner slow_cold --samples 20 --at iref=10u -j $(JOBS) --out build/mismatch/slow_cold | tee build/mismatch_slow_cold.log
+	$(SIGNOFF) sim signoff/bucosc.toml startup --corner fast_hot --samples 20 --at iref=10u -j $(JOBS) --out build/mismatch/fast_hot | tee build/mismatch_fast_hot.log
 
 # The cases that bound the operating range, at the crossings of low supply and heat and of high supply and cold
 CROSSING_ENDS := ss_1v08_hot,ff_1v32_cold

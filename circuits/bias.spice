@@ -16,8 +16,8 @@ xpinp irefgate pd iref vdd sg13_lv_pmos w=8u l=0.13u
 xparkp irefgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * V_GS over R reference
-* Sets vbp for every unit of the IP at I = V_GS(xrefsense) / R, about 10 uA at tt, 11 at slow_cold
-* and 9 at fast_hot, independent of iref. As 4 iref units the control tail gave M1 0.98 mA at
+* Sets vbp for every unit of the IP at I = V_GS(xrefsense) / R, about 10.7 uA at tt, 11.6 at slow_cold
+* and 9.1 at fast_hot, independent of iref. As 4 iref units the control tail gave M1 0.98 mA at
 * slow_cold with 8 uA, too little to start a Q 6 coil, and 1.77 mA at fast_hot with 12 uA.
 * The rppd ratios set the detector offset and the cascode drop, so those follow V_GS alone.
 xrefsense refdrain refres vss vss sg13_lv_nmos w=8u l=2u

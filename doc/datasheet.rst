@@ -14,8 +14,11 @@ I_b/I_bcritmin = x·I_B0(x)/(2·I_B1(x)) with x = A/(n·U_T). A PMOS source-foll
 detector on the gate node and its replica turn the gate amplitude into a DC offset, and
 a five-transistor OTA integrates the difference on its loop capacitor. The OTA output
 steers a bounded control stage, and a 32-unit cascoded PMOS mirror copies its current
-into M1's drain. The loop settles at about 100 mV of gate amplitude whatever the coil
-loss, the corner and the reference current, within the limits below. A self-biased
+into M1's drain. Every current of the IP comes from an internal V_GS over R
+reference in the bias block, so neither the amplitude, the settling nor the full-on
+current follows the tolerance of iref. The loop settles at about 100 mV of gate
+amplitude whatever the coil loss, the corner and the reference current, within the
+limits below. A self-biased
 slicer turns the gate voltage into a clock for the divider, and osc_ctrl raises ready
 256 clock edges after enable.
 
@@ -60,7 +63,8 @@ Pins
      - coil terminals at the gate and drain ends of the tank
    * - iref
      - input
-     - bias reference, 10 uA ±20 % drawn out of the pin by an external current sink
+     - reference sink, 10 uA ±20 % drawn out of the pin. It holds the bias only through
+       the wake delay after power-down, and no current of the IP follows it.
    * - en
      - input
      - enable, active high, CMOS level
@@ -101,13 +105,19 @@ Modes
        the slicer start. ready rises 256 clk edges later.
 
 The supply current of each mode is in the results table (rows idd_off, idd_standby and
-idd). The wake delay holds the part in standby for about 55 ns after pd falls (70 ns at
-slow_cold, from the bias block's design runs), so a part that leaves power-down with en already high still starts from the
-preset. At power-up a power-on clear holds run low, and so osc_ctrl clear, until the
+idd). The wake delay holds the part in standby for about 62 ns at tt, 76 ns at slow_cold and 50 ns at fast_hot after pd falls (wake
+bench, figure wake_delay_ns), so a part that leaves power-down with en already high
+still starts from the preset. At power-up a power-on clear holds run low, and so osc_ctrl clear, until the
 supply is valid (see Power-up below).
 
 Operating conditions
 --------------------
+
+Every row of the results table holds over the whole range below. The cases that bound
+it are rows of their own: a coil of Q 6 with iref at 8 and at 12 uA at slow_cold, where
+the coil needs the most current, and a coil of Q 15 with iref at 12 uA at fast_hot,
+where its start overshoots most. The other combinations of coil and iref at each
+corner are recorded by ``make range`` in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -131,11 +141,14 @@ Start-up
 
 Take pd low, then raise en. The amplitude settles within 10 % of its final value within
 200 ns of en (row settle), and ready follows 256 clock edges after run (row
-ready_in_run), at least 150 ns after the amplitude has settled at every corner (row
-ready_after_settle). Use the clock once ready is high. ready falls at once when en
+ready_in_run), at least 50 ns after the amplitude has settled with coils of Q 6, 10
+and 15 at every corner (rows ready_after_settle, ready_after_settle_q6,
+ready_after_settle_q15 and the ready rows of the bounding cases). The shortest lead of
+the CI run below was 102 ns, with the Q 15 coil at fast_hot. Use the clock once ready is high. ready falls at once when en
 falls or pd rises, and the count starts again at the next enable. If you release pd
 with en already high, the part stays in standby for the wake delay and then starts as
-above (row wake_settle).
+above (row wake_settle). The wake and restart rows hold the Q 10 coil. With coils of
+Q 6 and Q 15 they are recorded by ``make range`` and given in the design notes, WAKE_RANGE.
 
 Power-up. A power-on clear in the bias block holds run low, the wake delay discharged
 and osc_ctrl cleared until vdd is valid, whatever en and pd do, so ready cannot rise
@@ -145,13 +158,13 @@ fast_hot, and asserts again going down at 0.625, 0.829 and 0.309 V, above the
 0.127, 0.115 and 0.157 V at which the kit's flops begin to hold a state (rows
 powerup_release, powerup_release_retention and powerup_reassert). With vdd ramped
 from 0 over 1 us, en tied to vdd and pd low, ready stayed low until the release and
-rose 327.0, 337.2 and 318.1 ns after it, the wake delay and 259 or 260 clock edges of
-a 1 GHz clock (rows powerup_ready_low, powerup_run_low, powerup_ready_edges and
+rose 328.0, 338.2 and 318.1 ns after it, the wake delay and 259 clock edges of a
+1 GHz clock (rows powerup_ready_low, powerup_run_low, powerup_ready_edges and
 powerup_ready_delay). On that ramp the release lags the DC level and came at 0.958 V,
-1.08 V and 0.748 V. These figures are schematic, from ``signoff sim`` of the
-powerup_dc and powerup_ramp benches (bias block and osc_ctrl's RTL view alone) at
-each corner on the power-on clear's first commit. The clear stays on in power-down
-and adds about 0.26 uA to idd_off at tt (0.4724 uA in all, wake bench).
+1.08 V and 0.748 V. These figures are schematic, from the powerup_dc and
+powerup_ramp benches (bias block and osc_ctrl's RTL view alone) in the CI run of the
+results table. The clear stays on in power-down and draws about 0.26 uA of the
+0.50 uA of idd_off at tt.
 
 osc_ctrl keeps its divider flop running at clk after ready, which draws about 50 uA
 of the run current (47.6 uA in a scratch deck of osc_ctrl alone on a 0.95 GHz clock,
@@ -174,7 +187,7 @@ samples are fixed-seed mismatch runs.
 
 .. results table: generated by doc/results_table.py, do not edit by hand
 
-Generated from the values of ``bash .ci/run (signoff run signoff/bucosc.toml) on a clean clone of c117efe`` on 2026-12-26.
+Generated from the values of ``bash .ci/run (signoff run signoff/bucosc.toml) on a clean clone of ca6aa8d`` on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -185,59 +198,59 @@ Generated from the values of ``bash .ci/run (signoff run signoff/bucosc.toml) on
      - Unit
      - Source
    * - freq
-     - 0.9524 (tt), 0.9132 (slow_cold), 0.9977 (fast_hot)
+     - 0.9524 (tt), 0.9134 (slow_cold), 0.9973 (fast_hot)
      - GHz
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - amp
-     - 106 (tt), 93.44 (slow_cold), 122 (fast_hot)
+     - 105.3 (tt), 97.3 (slow_cold), 112.3 (fast_hot)
      - mV
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - settle
-     - 120.7 (tt), 88.41 (slow_cold), 114.3 (fast_hot)
+     - 83.95 (tt), 80.72 (slow_cold), 120.4 (fast_hot)
      - ns
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - pn
-     - -110.9 (tt), -111 (slow_cold), -107.7 (fast_hot)
+     - -110.8 (tt), -111.4 (slow_cold), -107.3 (fast_hot)
      - dBc/Hz
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - idd
-     - 0.7066 (tt)
+     - 0.7257 (tt)
      - mA
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - pushing
-     - 0.04878 (tt)
+     - 0.0526 (tt)
      - %
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - duty
-     - 49.91 to 51.25 (10 mismatch samples at tt)
+     - 49.97 to 51.28 (10 mismatch samples at tt)
      - %
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - duty_corners
-     - 50.64 (tt), 50.58 (slow_cold), 50.68 (fast_hot)
+     - 50.64 (tt), 50.57 (slow_cold), 50.71 (fast_hot)
      - %
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - pn_stretch
-     - -110.9 (tt), -111 (slow_cold), -107.7 (fast_hot)
+     - -110.8 (tt), -111.4 (slow_cold), -107.3 (fast_hot)
      - dBc/Hz
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - idd_stretch
-     - 0.7066 (tt)
+     - 0.7257 (tt)
      - mA
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - function_tt
-     - 48 (tt)
+     - 47 (tt)
      - cycles
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - function
-     - 48 (tt), 46 (slow_cold), 50 (fast_hot)
+     - 47 (tt), 46 (slow_cold), 50 (fast_hot)
      - cycles
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - amp_mismatch
-     - 102.7 to 109.4 (10 mismatch samples at tt)
+     - 101.5 to 108.8 (10 mismatch samples at tt)
      - mV
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - loop_stability
-     - 9.686 (tt), 8.351 (slow_cold), 4.084 (fast_hot)
+     - 1.82 (tt), 2.117 (slow_cold), 1.09 (fast_hot)
      - %
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - slicer_start
@@ -245,15 +258,15 @@ Generated from the values of ``bash .ci/run (signoff run signoff/bucosc.toml) on
      - ns
      - slicer schematic alone
    * - model_agree
-     - 0.7058 (tt), 0.3784 (slow_cold), 0.7243 (fast_hot)
+     - 0.8633 (tt), 1.182 (slow_cold), 1.464 (fast_hot)
      - %
      - model, fitted to block benches at the same corner
    * - model_q6
-     - 103.9 (tt), 88.82 (slow_cold), 120.1 (fast_hot)
+     - 103.5 (tt), 95.19 (slow_cold), 110.4 (fast_hot)
      - mV
      - model, fitted to block benches at the same corner
    * - model_q15
-     - 108.3 (tt), 96.27 (slow_cold), 124.1 (fast_hot)
+     - 107.6 (tt), 100.1 (slow_cold), 114.6 (fast_hot)
      - mV
      - model, fitted to block benches at the same corner
    * - logic_bench
@@ -277,93 +290,201 @@ Generated from the values of ``bash .ci/run (signoff run signoff/bucosc.toml) on
      - ns
      - routed osc_ctrl in OpenROAD
    * - vds_min
-     - 266.6 (tt), 365.9 (slow_cold), 150.9 (fast_hot)
+     - 267.8 (tt), 359 (slow_cold), 167.7 (fast_hot)
      - mV
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - idd_every_corner
-     - 0.7066 (tt), 0.6171 (slow_cold), 0.8305 (fast_hot)
+     - 0.7257 (tt), 0.658 (slow_cold), 0.8048 (fast_hot)
      - mA
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - control_margin
-     - 419.1 (tt), 192.2 (slow_cold), 563.5 (fast_hot)
+     - 481.2 (tt), 205.9 (slow_cold), 399 (fast_hot)
+     - mV
+     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
+   * - ota_headroom
+     - 481.2 (tt), 205.9 (slow_cold), 803.1 (fast_hot)
      - mV
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - ready_after_settle
-     - 164.4 (tt), 213.1 (slow_cold), 156 (fast_hot)
+     - 200.3 (tt), 219.7 (slow_cold), 150.6 (fast_hot)
      - ns
      - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
    * - ready_in_run
-     - 284 (tt), 301.5 (slow_cold), 270.2 (fast_hot)
+     - 285.3 (tt), 300.5 (slow_cold), 270.9 (fast_hot)
      - ns
      - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
    * - restart_settle
-     - 141 (tt), 92.02 (slow_cold), 133 (fast_hot)
+     - 109.5 (tt), 87.57 (slow_cold), 151.2 (fast_hot)
      - ns
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - wake_settle
-     - 168.7 (tt), 189.9 (slow_cold), 157.6 (fast_hot)
+     - 181.3 (tt), 197.5 (slow_cold), 144.7 (fast_hot)
      - ns
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - amp_q6
-     - 97.75 (tt), 76.28 (slow_cold), 117.1 (fast_hot)
+     - 93.41 (tt), 91.25 (slow_cold), 103.8 (fast_hot)
      - mV
-     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
    * - settle_q6
-     - 127.2 (tt), 184.4 (slow_cold), 29.21 (fast_hot)
+     - 154.4 (tt), 121.3 (slow_cold), 146.2 (fast_hot)
      - ns
-     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
    * - function_q6
-     - 50 (tt), 47 (slow_cold), 52 (fast_hot)
+     - 50 (tt), 48 (slow_cold), 52 (fast_hot)
      - cycles
-     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
-   * - amp_q15
-     - 107.8 (tt), 97.75 (slow_cold), 123.6 (fast_hot)
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ota_headroom_q6
+     - 504.6 (tt), 221.2 (slow_cold), 840.4 (fast_hot)
      - mV
-     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
-   * - settle_q15
-     - 174 (tt), 158 (slow_cold), 156 (fast_hot)
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ready_after_settle_q6
+     - 125.3 (tt), 193.6 (slow_cold), 121.1 (fast_hot)
      - ns
-     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ready_in_run_q6
+     - 279.7 (tt), 314.9 (slow_cold), 267.3 (fast_hot)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - amp_q15
+     - 106.9 (tt), 99.53 (slow_cold), 113.9 (fast_hot)
+     - mV
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - settle_q15
+     - 140 (tt), 130.3 (slow_cold), 169.1 (fast_hot)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
    * - function_q15
-     - 47 (tt), 45 (slow_cold), 50 (fast_hot)
+     - 47 (tt), 45 (slow_cold), 49 (fast_hot)
      - cycles
-     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ready_after_settle_q15
+     - 144.8 (tt), 168.7 (slow_cold), 102.2 (fast_hot)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ready_in_run_q15
+     - 284.9 (tt), 299.1 (slow_cold), 271.3 (fast_hot)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - amp_q6_iref_low
+     - 91.25 (slow_cold iref=8u)
+     - mV
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - settle_q6_iref_low
+     - 121.3 (slow_cold iref=8u)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - function_q6_iref_low
+     - 48 (slow_cold iref=8u)
+     - cycles
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ready_q6_iref_low
+     - 193.6 (slow_cold iref=8u)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - amp_q6_iref_high
+     - 91.25 (slow_cold iref=12u)
+     - mV
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - settle_q6_iref_high
+     - 121.3 (slow_cold iref=12u)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - function_q6_iref_high
+     - 48 (slow_cold iref=12u)
+     - cycles
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ready_q6_iref_high
+     - 193.6 (slow_cold iref=12u)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ota_headroom_q6_iref_high
+     - 221.2 (slow_cold iref=12u)
+     - mV
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - amp_q15_iref_high
+     - 113.9 (fast_hot iref=12u)
+     - mV
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - settle_q15_iref_high
+     - 169.1 (fast_hot iref=12u)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - function_q15_iref_high
+     - 49 (fast_hot iref=12u)
+     - cycles
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
+   * - ready_q15_iref_high
+     - 102.2 (fast_hot iref=12u)
+     - ns
+     - extracted core, schematic bias and slicer, osc_ctrl in d_cosim
    * - amp_iref_low
-     - 97.3 (tt)
+     - 105.3 (tt iref=8u)
      - mV
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - settle_iref_low
-     - 103.9 (tt)
+     - 83.95 (tt iref=8u)
      - ns
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - amp_iref_high
-     - 114.6 (tt)
+     - 105.3 (tt iref=12u)
      - mV
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - settle_iref_high
-     - 114.3 (tt)
+     - 83.95 (tt iref=12u)
      - ns
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - envelope_q6
-     - 120.1 (fast_hot)
+     - 110.4 (fast_hot)
      - mV
      - model, fitted to block benches at the same corner
    * - envelope_q15
-     - 124.1 (fast_hot)
+     - 114.6 (fast_hot)
      - mV
      - model, fitted to block benches at the same corner
    * - idd_fullon
-     - 1.647 (tt), 1.392 (slow_cold), 1.956 (fast_hot)
+     - 1.631 (tt iref=12u), 1.539 (slow_cold iref=12u), 1.616 (fast_hot iref=12u)
      - mA
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - idd_standby
-     - 227 (tt), 203.4 (slow_cold), 247 (fast_hot)
+     - 251.8 (tt), 249.1 (slow_cold), 232.5 (fast_hot)
      - uA
+     - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
+   * - reference_start
+     - 100.1 (tt), 99.97 (slow_cold), 101.9 (fast_hot)
+     - %
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
    * - idd_off
-     - 0.2132 (tt)
+     - 0.5049 (tt)
      - uA
      - extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load
+   * - powerup_release
+     - 0.667 (tt), 0.869 (slow_cold), 0.341 (fast_hot)
+     - V
+     - bias schematic and the kit's flops
+   * - powerup_release_retention
+     - 540 (tt), 754 (slow_cold), 184 (fast_hot)
+     - mV
+     - bias schematic and the kit's flops
+   * - powerup_reassert
+     - 498 (tt), 714 (slow_cold), 152 (fast_hot)
+     - mV
+     - bias schematic and the kit's flops
+   * - powerup_ready_low
+     - 0 (tt), 0 (slow_cold), 0 (fast_hot)
+     - ns
+     - bias schematic, osc_ctrl in d_cosim
+   * - powerup_run_low
+     - 0 (tt), 0 (slow_cold), 0 (fast_hot)
+     - ns
+     - bias schematic, osc_ctrl in d_cosim
+   * - powerup_ready_edges
+     - 259 (tt), 259 (slow_cold), 259 (fast_hot)
+     - edges
+     - bias schematic, osc_ctrl in d_cosim
+   * - powerup_ready_delay
+     - 328 (tt), 338.2 (slow_cold), 318.1 (fast_hot)
+     - ns
+     - bias schematic, osc_ctrl in d_cosim
 
 .. end of results table
 

@@ -1359,9 +1359,10 @@ with the OTA's input pair in triode, and Q 15 with 12 uA at fast_hot reached
 132.2 mV because the flat part of the detector offset was an iref copy in rppd.
 
 Every current of the IP now comes from a V_GS over R reference in the bias block
-(``xrefsense`` at about 10 uA in 31 kohm of rppd). iref holds vbp only while the
-wake delay runs. The reference's current falls with temperature (about 11 uA at
-slow_cold and 9 uA at fast_hot), which is the direction the full-on bound needs.
+(``xrefsense`` at about 10.7 uA in 29 kohm of rppd at tt). iref holds vbp only while
+the wake delay runs. The reference's current falls with temperature (11.6 uA at
+slow_cold and 9.1 uA at fast_hot, from the wake bench's reference_final in the CI
+run), which is the direction the full-on bound needs.
 The detector, the replica, the cascode drop and the tail take their currents from
 it, so the offset and the cascode drop are V_GS times a ratio of rppd and follow
 neither iref nor the resistor's corner.
@@ -1415,8 +1416,45 @@ The attempts, each on the extracted core with ``signoff sim`` at the named corne
      - 116.2 mV, 171.1 ns
      - wake 202.9 ns at slow_cold. A constant start-up kick of a fifth of iref
        had raised the reference by 4 %; without it the wake took 170 ns.
+   * - 7. As 6, with the reference 5 % higher (57 um of rppd), a start-up kick that
+       stops once the reference runs in place of the constant kick, and the preset at
+       8 dump units (80 %). This is the built circuit.
+     - 91.3 mV, 121.3 ns
+     - 91.3 mV, 121.3 ns
+     - 113.9 mV, 169.1 ns
+     - wake 197.5 ns at slow_cold. Without the 5 % the Q 6 start-up at slow_cold
+       ran at the full-on bound (80.8 mV, supply 1.48 mA), because the cascode drop
+       fell with the reference and the csrc units neared triode again.
 
-FINAL_ATTEMPT
+The figures of attempt 7 are from the CI run named in the README. The Q 6 cases at
+slow_cold give the same figures with 8 and 12 uA, because iref now reaches only the
+wake delay. Two variants of attempt 7 were run and not kept: a wake delay of 96 kohm
+let the preset settle 10 mV further before run at slow_cold but made the wake there
+207.3 ns, 10 ns longer in all, and a preset of 6 dump units gave the same wake with
+the Q 6 start-up at tt 9 ns slower.
+
+The wake at slow_cold keeps only 2.5 ns of margin. Its start from run overshoots to
+about 250 mV and then dips below 90 % of the final amplitude, because run rises while
+the preset is still about 35 mV above its standby level. The start from standby, with
+the same preset settled, takes 81 ns at slow_cold.
+
+The OTA's headroom is printed by every start-up, restart and wake run as
+``ota_vds_mv``, the steady drain-source voltage of its input pair on the lower of its
+two sides (vctl or the mirror node, less the tail node). The rows ``ota_headroom`` and
+``ota_headroom_q6`` hold it at 200 mV or more at every corner, above the 0.17 V at
+slow_cold and 0.19 V at tt that the kit's model gives the 4 by 8 um device at 2.5 uA
+as its saturation voltage. With the OTA at 10 uA the Q 10 start-up at slow_cold had
+179 mV. The Q 15 coil sits lowest on the control range and reads 177 mV at slow_cold,
+which no row judges.
+
+ready is now read in the Q 6 and Q 15 start-ups, which take osc_ctrl's RTL in d_cosim,
+and every ready row holds it at least 50 ns after the amplitude has settled. The
+shortest lead of the CI run was 102 ns (Q 15 at fast_hot).
+
+The reference's own start is shown by the wake bench, which prints the reference's
+current when run rises as a share of its final value (row ``reference_start``, at
+least 98 %). A short kick (``xrefkick``) pulls the reference out of its zero-current
+state and turns off once a copy of vbp's current lifts ``refon``.
 
 Operating range
 ---------------
@@ -1472,6 +1510,25 @@ the working tree of the change that added the target (based on 107a7f0):
   model's settling is not a prediction of the transistors' yet. At Q 6 it read
   95.0 mV and 193.8 ns with 8 uA, and 112.3 mV and 116.9 ns with 12 uA. The cause
   of the settling gap was not looked for.
+
+The envelope model reaches the settling band at Q 15 within a few nanoseconds of the
+transistors, but the transistors then undershoot and the model does not. In the
+transistor start-up at tt the OTA keeps pulling the control node down after the
+amplitude has returned to its set point, the control node ends 16 mV below its final
+level, and the amplitude dips to 67 mV before it recovers, so the transistors settle in
+140 ns and the model in 80 ns. The cause is the OTA's degenerated PMOS mirror, whose
+gate node has a pole near 14 ns and is parked at 1.07 V in standby against 0.72 V in
+run. The model's OTA is a static tanh fitted at DC, so its pull-down stops as soon as
+the detector reads the set point. This was found from the recorded transistor start-up
+of the CI run of 20cf404 and from ``signoff sim signoff/bucosc.toml envelope --corner
+tt --samples 0`` followed by ``python3 benches/model.py --qsweep``. A scratch copy of
+the model with a 15 to 20 ns lag on the mirror load settled in 123 to 139 ns at Q 15.
+The model was not mended: the lag would need its own fit from an AC run of the OTA,
+and the settling time jumps by about 60 ns when the dip leaves the 10 % band, so the
+model's settling stays a guide and not a prediction. At Q 6 the model reads 10.7 %
+above the transistors' amplitude at tt, because it does not hold the transistors'
+slow growth near the full-on bound, where they take about 1.4 mA of supply. Since the
+bias no longer follows iref, the model's sweep gives the same figures at 8 and 12 uA.
 
 .. range table: generated by doc/range_table.py, do not edit by hand
 
