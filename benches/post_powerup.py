@@ -28,18 +28,7 @@ FLOOR = 0.1
 
 def read_record(path, names, direction=1):
     # ngspice wrdata columns (scale, value pairs) on one scale that runs one way, up (1) or down (-1)
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 3 or data.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                           f"expected {2 * len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds values that are not numbers")
+    data = waveform.load_table(path, names)
     scale = data[:, 0]
     steps = np.diff(scale) * direction
     if np.any(steps < 0) or not np.any(steps > 0):

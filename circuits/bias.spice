@@ -77,8 +77,9 @@ xparkt vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 xparktdrain taildrain pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * OTA and steering reference
-* 5 uA lifts the OTA's mirror level 70 mV above its 10 uA level, which kept the input pair's drains at
-* 0.18 V at slow_cold, under its 0.19 V saturation voltage. The slower slew costs Q 15 about 10 ns.
+* 5 uA keeps the OTA's mirror level high enough for its input pair at 1.08 V. At 7 uA the pair's drains
+* sat at 0.18 V at slow_cold, under the 0.19 V saturation voltage that the kit's model gives it; at 5 uA
+* they sit at 0.21 V. The slower slew costs a Q 15 coil about 8 ns of settling at fast_hot.
 xfeedota otaref vbp vdd vdd sg13_lv_pmos w=5u l=1u
 xdiodeota otaref otaref vss vss sg13_lv_nmos w=8u l=2u
 

@@ -148,7 +148,10 @@ the CI run below was 102 ns, with the Q 15 coil at fast_hot. Use the clock once 
 falls or pd rises, and the count starts again at the next enable. If you release pd
 with en already high, the part stays in standby for the wake delay and then starts as
 above (row wake_settle). The wake and restart rows hold the Q 10 coil. With coils of
-Q 6 and Q 15 they are recorded by ``make range`` and given in the design notes, WAKE_RANGE.
+Q 6 and Q 15 they are recorded by ``make range`` and given in the design notes. restart
+holds 200 ns with both coils at every corner (up to 186.6 ns). wake takes 200.7 to
+255.9 ns with a Q 15 coil and up to 212.0 ns with a Q 6 coil at fast_hot, so with those
+coils allow 260 ns from pd falling before you rely on the amplitude, or wait for ready.
 
 Power-up. A power-on clear in the bias block holds run low, the wake delay discharged
 and osc_ctrl cleared until vdd is valid, whatever en and pd do, so ready cannot rise

@@ -236,9 +236,9 @@ R22 to R24. Their figures are from runs with the core extracted.
        which falls with temperature as the bound needs, so the full-on bound, the
        detector offset, the cascode drop and the OTA follow neither iref nor the
        resistor's corner. iref only holds vbp through the wake delay. The OTA runs at
-       5 uA for headroom at 1.08 V, the preset starts the control stage at 80 % of its
-       tail, and the wake delay is 96 kohm into 1 pF. Each attempt is in the design
-       notes.
+       5 uA for headroom at 1.08 V, and the preset starts the control stage at 80 % of
+       its tail. Each attempt is in the design notes. The wake at slow_cold keeps only
+       2.5 ns of its 200 ns.
      - project rows ``amp``, ``settle``, ``function`` and ``ready`` for Q 6 with 8 and
        12 uA at slow_cold and Q 15 with 12 uA at fast_hot, ``ota_headroom`` and
        ``ota_headroom_q6`` at every corner, ``idd_fullon`` with 12 uA at every corner,

@@ -246,8 +246,9 @@ def model_rows(results, model):
 
 def table(results, model, limits, run, date, unread=()):
     failed = [(case, figures) for case, figures in results.items() if isinstance(figures, str)]
-    lines = [BEGIN, "", f"Generated from the run folders of ``{run}`` on {date}. The transistor figures come from the "
-             f"{EXTRACTED}, and the model figures from the envelope {SOURCES['model']}.", ""]
+    lines = [BEGIN, "", f"Generated from the run folders of ``{run}`` on {date}. The start-up figures come from the "
+             f"{SOURCES['startup_q6']}, the wake and restart figures from the {EXTRACTED}, and the model figures "
+             f"from the envelope {SOURCES['model']}.", ""]
     lines += list_table(["Bench", "Corner", "Coil Q", "iref", "Amplitude (mV)", "Settling (ns)", "Divider cycles",
                          "Supply (mA)"], [12, 11, 7, 7, 23, 23, 8, 9], run_rows(results, limits))
     if failed:

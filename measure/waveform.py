@@ -16,8 +16,8 @@ class MeasureError(RuntimeError):
     """A waveform that cannot give the figure asked for."""
 
 
-def read_wrdata(path, names):
-    # Read ngspice wrdata columns (time, value pairs) into one time base
+def load_table(path, names):
+    # Load ngspice wrdata columns (scale, value pairs) and check their count and numbers
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -29,6 +29,12 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds values that are not numbers")
+    return data
+
+
+def read_wrdata(path, names):
+    # Read ngspice wrdata columns (time, value pairs) into one time base
+    data = load_table(path, names)
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path} has time running backwards")

@@ -171,7 +171,12 @@ not at fast_hot, where the loop's own input noise leads, and the stretch row of
 while it keeps running at clk after ready. Every project row holds at those corners,
 including the three cases that bound the coil Q and iref range and the power-on
 clear. The envelope model agrees with the transistors within 1.5 % at Q 10 at every
-corner. CROSSINGS_SENTENCE
+corner. Outside CI, `make range` held every start-up case of coil Q 6 and 15 with
+iref at 8 and 12 uA at every corner within 91 to 114 mV and 170 ns, and restart
+within 200 ns, while wake with a Q 15 coil takes up to 256 ns, so the wake row holds
+the Q 10 coil. `make crossings` held every start-up row at the nine crossings of the
+ranges except the OTA's headroom at ss with bcs passives (181 mV against 200 mV),
+which `signoff/pending` lists (design notes, sections Operating range and Crossings).
 
 ![Drawn core](doc/osc_core_layout.png)
 
