@@ -119,6 +119,12 @@ the coil needs the most current, and a coil of Q 15 with iref at 12 uA at fast_h
 where its start overshoots most. The other combinations of coil and iref at each
 corner are recorded by ``make range`` in the design notes.
 
+The sign-off corners combine slow devices with cold and fast devices with heat. At
+the crossing of slow devices, 1.08 V and 85 C, a coil of Q 6 does not start (design
+notes, section Crossings), so a Q 6 coil is rated only where the process and
+temperature move together as in the corners. The Q 10 and Q 15 coils start at every
+crossing that was run.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 60
@@ -181,8 +187,9 @@ corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V
 85 C). The last column says what was simulated. In every transistor bench the core is
 the netlist that ``signoff`` extracts from the drawn layout with capacitance only,
 bias and slicer are schematic, and osc_ctrl's clocked cells are in transistors. Its
-RTL runs beside them in ngspice's d_cosim in the ready bench, which gives the ready
-rows. The other benches hold ready high as once it is set. Model rows come from the
+RTL runs beside them in ngspice's d_cosim in the ready bench and in the Q 6 and Q 15
+start-ups, which give the ready rows. The other benches hold ready high as once it is
+set. The power-up benches run the bias block and osc_ctrl alone. Model rows come from the
 envelope model, whose parameters the model bench fits to block benches at the same
 corner. The phase noise is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis. Rows with a single corner are held at tt alone, and rows with

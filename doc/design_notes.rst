@@ -933,6 +933,18 @@ there, with slow thresholds over the lowest resistor values, and the cause was n
 looked into further. It is listed in ``signoff/pending`` as a miss of the crossings,
 and no fix was tried.
 
+The cases that bound the range ran at the two crossings of low supply with heat and
+high supply with cold (``build/crossings_q6`` and ``build/crossings_q15``). At ff,
+1.32 V and -20 C the Q 6 coil reached 99.3 mV and settled in 50.1 ns with both iref
+ends. At ss, 1.08 V and 85 C the Q 6 coil does not start with either end: the gate
+amplitude falls from 13.6 mV at 25 ns to 0.01 mV at 470 ns while the supply climbs to
+1.38 mA and the control node is still rising. The full-on bound falls with
+temperature as the reference does, which helps at fast_hot but leaves too little
+current where slow devices meet heat and the low supply, and at 1.08 V the csrc units
+have the least room. This is a miss of R22 at a crossing. It is listed in
+``signoff/pending``, no fix was tried, and every row of the Q 6 coil holds at the
+three corners of CI. QFIFTEEN
+
 Wake at slow_cold after the vbn change
 --------------------------------------
 

@@ -238,7 +238,9 @@ R22 to R24. Their figures are from runs with the core extracted.
        resistor's corner. iref only holds vbp through the wake delay. The OTA runs at
        5 uA for headroom at 1.08 V, and the preset starts the control stage at 80 % of
        its tail. Each attempt is in the design notes. The wake at slow_cold keeps only
-       2.5 ns of its 200 ns.
+       2.5 ns of its 200 ns, and at the crossing of ss, 1.08 V and 85 C a Q 6 coil
+       still does not start, because the bound now falls with temperature. That case
+       is open in ``signoff/pending``.
      - project rows ``amp``, ``settle``, ``function`` and ``ready`` for Q 6 with 8 and
        12 uA at slow_cold and Q 15 with 12 uA at fast_hot, ``ota_headroom`` and
        ``ota_headroom_q6`` at every corner, ``idd_fullon`` with 12 uA at every corner,
