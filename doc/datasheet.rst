@@ -122,8 +122,8 @@ corner are recorded by ``make range`` in the design notes.
 The sign-off corners combine slow devices with cold and fast devices with heat. At
 the crossing of slow devices, 1.08 V and 85 C, a coil of Q 6 does not start (design
 notes, section Crossings), so a Q 6 coil is rated only where the process and
-temperature move together as in the corners. The Q 10 and Q 15 coils start at every
-crossing that was run.
+temperature move together as in the corners. The Q 10 coil starts at all nine
+crossings that were run, and the Q 15 coil at ss, 1.08 V and 85 C.
 
 .. list-table::
    :header-rows: 1

@@ -943,7 +943,9 @@ temperature as the reference does, which helps at fast_hot but leaves too little
 current where slow devices meet heat and the low supply, and at 1.08 V the csrc units
 have the least room. This is a miss of R22 at a crossing. It is listed in
 ``signoff/pending``, no fix was tried, and every row of the Q 6 coil holds at the
-three corners of CI. QFIFTEEN
+three corners of CI. The Q 15 coil with 12 uA at ss, 1.08 V and 85 C reached
+111.5 mV and settled in 128.1 ns, with ready 173.9 ns after. Its run at ff, 1.32 V
+and -20 C had not finished when these notes were written, so it has no figures here.
 
 Wake at slow_cold after the vbn change
 --------------------------------------
