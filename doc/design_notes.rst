@@ -1472,7 +1472,7 @@ The attempts, each on the extracted core with ``signoff sim`` at the named corne
    * - 1. Follower from the lifted NMOS diode into rppd, feeding the control tail (DC only)
      - M1 1.21 mA at full-on
      - M1 1.42 mA
-     -
+     - not run
      - coil shorted at fast_hot with 12 uA: 2.03 mA. The follower's gate is two
        iref-biased V_GS, so the bound still moved 18 % over the iref range.
    * - 2. Self-biased V_GS over R reference, control tail only
