@@ -40,8 +40,9 @@ xrefparkp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrefboostn vbp wakeb irefgate vss sg13_lv_nmos w=2u l=0.13u
 xrefboostp vbp wake irefgate vdd sg13_lv_pmos w=2u l=0.13u
 
-* NMOS reference of the sinks
-* The diode's drain is lifted by a follower to about 0.7 V, near the drains of the units it sets.
+* NMOS reference of the preset tail
+* The diode's drain is lifted by a follower to about 0.7 V. It set every sink when the bias followed
+* iref; the reference above now sets the others.
 * As a plain diode at 0.3 V, the units' drain-induced barrier lowering at fast_hot gave the control
 * tail 18 % more than iref, and M1 1.9 mA at full-on.
 xfeedn vbndrain vbp vdd vdd sg13_lv_pmos w=10u l=1u

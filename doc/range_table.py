@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "benches"))
-from results_table import EXTRACTED, SOURCES, replace_between  # noqa: E402
+from results_table import COSIMULATED, EXTRACTED, SOURCES, replace_between  # noqa: E402
 from plots import CORNERS, printed_figures  # noqa: E402
 from model import COILS  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
@@ -247,7 +247,7 @@ def model_rows(results, model):
 def table(results, model, limits, run, date, unread=()):
     failed = [(case, figures) for case, figures in results.items() if isinstance(figures, str)]
     lines = [BEGIN, "", f"Generated from the run folders of ``{run}`` on {date}. The start-up figures come from the "
-             f"{SOURCES['startup_q6']}, the wake and restart figures from the {EXTRACTED}, and the model figures "
+             f"{COSIMULATED}, the wake and restart figures from the {EXTRACTED}, and the model figures "
              f"from the envelope {SOURCES['model']}.", ""]
     lines += list_table(["Bench", "Corner", "Coil Q", "iref", "Amplitude (mV)", "Settling (ns)", "Divider cycles",
                          "Supply (mA)"], [12, 11, 7, 7, 23, 23, 8, 9], run_rows(results, limits))
