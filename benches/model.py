@@ -118,7 +118,7 @@ def ac_deck(setup, henry, v_ref):
         "xcore vdd 0 gate drain vctl vref vbn 0 vbp vdd vcascon osc_core",
         f"vhold vctl 0 dc {v_ref:.4f} ac 0",
         "xslicer vdd 0 gate run clk slicer",
-        c3_line(),
+        *tank_lines(),
         f"lcoil gate mid {henry:.6g}", f"rcoil mid drain {COILS[10]}",
         "iib vdd drain dc 300u", "iac 0 gate dc 0 ac 1",
         "vdivider vdd_divider 0 {vdd}", "xdivider divq divqn clk divqn vdd_divider vdd_divider 0 sg13g2_dfrbp_1",
@@ -136,14 +136,24 @@ def ac_deck(setup, henry, v_ref):
     return includes(setup, ()) + bias_lines(setup) + lines + [".endc"]
 
 
-def c3_line():
-    # C3 as the top level draws it
-    found = [line for line in (ROOT / "circuits" / "bucosc.spice").read_text().splitlines()
-             if line.split() and line.split()[0].lower() == "xc3"]
-    if len(found) != 1:
-        raise BenchError("circuits/bucosc.spice has no single xc3 line")
-    words = found[0].split()
-    return " ".join(["xc3", "gate", "drain", *words[3:]])
+def tank_lines(path=ROOT / "circuits" / "bucosc.spice"):
+    # The tank capacitors that the top level adds to the core's C1 and C2: C3 and its share to ground
+    nodes = {"coil_g": "gate", "coil_d": "drain", "vss": "0"}
+    found = []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("x") or words[3].lower() != "cap_cmim":
+            continue
+        if words[1] not in nodes or words[2] not in nodes:
+            raise BenchError(f"{path}: capacitor {words[0]} is not on the tank's nodes")
+        found.append(" ".join([words[0], nodes[words[1]], nodes[words[2]], *words[3:]]))
+    if not any(line.split()[0].lower() == "xc3" for line in found):
+        raise BenchError(f"{path} has no xc3 line")
+    return found
 
 
 def detector_deck(setup, level, frequency):

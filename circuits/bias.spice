@@ -61,7 +61,10 @@ xparkdrain vbndrain pd vss vss sg13_lv_nmos w=1u l=0.13u
 * drain, so the unit's drain follows the tail node in every state of the loop. On the lifted diode
 * above, the tail sat at 0.2 V against the diode's 0.7 V at slow_cold full-on, and drain-induced
 * barrier lowering left each tail unit 7.8 of the diode's 10 uA.
-xfeedt taildrain vbp vdd vdd sg13_lv_pmos w=10u l=1u
+* 0.8 of a reference unit: the 2 pF tank sides need less than the old bound, and the smaller tail
+* runs the control stage at a larger share, so its gate and the OTA output sit higher. With a whole
+* unit the OTA's input pair had 197 mV at slow_cold, with 0.8 it has 209 mV.
+xfeedt taildrain vbp vdd vdd sg13_lv_pmos w=8u l=1u
 * control and dump at a quarter of their widths, for the tail's density at one unit's current
 xrepcontrol taildrain vctl tailsource vss sg13_lv_nmos w=2.5u l=0.5u
 xrepdump1 taildrain vref tailsource vss sg13_lv_nmos w=2.5u l=0.5u
@@ -112,11 +115,12 @@ xpasscascp vcascon runb vcasc vdd sg13_lv_pmos w=4u l=0.13u
 xoffcasc vcasc run vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * preset of the control node
-* Replica of the control stage whose dump side is 8 control units, half fed, so the control node
-* starts about n U_T ln 8 above vref, where the control stage passes 80% of its tail. A Q 6 coil needs
-* 1.1 mA before it grows, and the OTA raises the control node only at gm times the detector offset,
-* while it pulls it down at its whole tail once the amplitude is high. With 24 units (92 %) a Q 15
-* coil at fast_hot overshot to 325 mV and settled in 181 ns.
+* Replica of the control stage whose dump side is 4 control units, half fed, so the control node
+* starts about n U_T ln 4 above vref, where the control stage passes 67% of its tail. The OTA raises
+* the control node only at gm times the detector offset, while it pulls it down at its whole tail
+* once the amplitude is high. With 24 units (92 %) a Q 15 coil at fast_hot overshot to 325 mV and
+* settled in 181 ns. With the 2 pF tank sides a Q 6 coil grows from less, and 8 units (80 %) took
+* the wake at slow_cold 2.2 ns longer than 4.
 xpretail1 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail2 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail3 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
@@ -124,7 +128,7 @@ xpretail4 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail5 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpretail6 pretail vbnpre vss vss sg13_lv_nmos w=8u l=2u
 xpreset vpre vpre pretail vss sg13_lv_nmos w=10u l=0.5u
-xpredump vdd vref pretail vss sg13_lv_nmos w=80u l=0.5u ng=8
+xpredump vdd vref pretail vss sg13_lv_nmos w=40u l=0.5u ng=4
 xfeedpre1 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
 xfeedpre2 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
 xfeedpre3 vpre vbppre vdd vdd sg13_lv_pmos w=10u l=1u
@@ -146,13 +150,14 @@ xotapass otaref run vbnota vss sg13_lv_nmos w=1u l=0.13u
 xotaoff vbnota runb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wake delay after power-down
-* 80 kohm into 1 pF crosses the inverter about 60 ns after pd falls (75 ns at slow_cold). A vbp unit charged it in 5 ns,
+* 70 kohm into 1 pF crosses the inverter about 54 ns after pd falls (68 ns at slow_cold). A vbp unit charged it in 5 ns,
 * because vbp dips hard while the iref pin reconnects, and the current came on before the bias settled. 96 kohm
-* let the preset settle 10 mV further at slow_cold, but the wake there took 10 ns longer in all.
+* let the preset settle 10 mV further at slow_cold, but the wake there took 10 ns longer in all. 80 kohm left the
+* wake at slow_cold 0.4 ns inside its limit with the 2 pF tank sides, whose larger overshoot the loop pulls back later.
 * The power-on clear opens the charge path and discharges the node, so run stays low until vdd is valid.
 xchargeclear chargesupply clear vdd vdd sg13_lv_pmos w=2u l=0.13u
 xchargeswitch chargetop pd chargesupply vdd sg13_lv_pmos w=1u l=0.13u
-xcharge chargetop wake vss rppd w=0.5u l=154u b=0
+xcharge chargetop wake vss rppd w=0.5u l=134.75u b=0
 xwakecap wake vss cap_cmim w=25.8u l=25.8u
 xwakereset wake pd vss vss sg13_lv_nmos w=1u l=0.13u
 xwakeclear wake clear vss vss sg13_lv_nmos w=1u l=0.13u

@@ -2,7 +2,7 @@
 .subckt csrc vdd vss coil_d vctl vref vbn vbp vcasc vcascon
 
 * bounded control stage
-* four vbn units: 40 uA full-on, so 1.28 mA into the tank at N = 32
+* four vbn units of 0.8 reference unit each: about 34 uA full-on at tt, so 1.1 mA into the tank at N = 32
 xtail1 tail vbn vss vss sg13_lv_nmos w=8u l=2u
 xtail2 tail vbn vss vss sg13_lv_nmos w=8u l=2u
 xtail3 tail vbn vss vss sg13_lv_nmos w=8u l=2u

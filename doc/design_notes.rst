@@ -2188,3 +2188,122 @@ ran every power-up row again on the final circuit: the release and reassertion
 supplies are unchanged, ready rose 328.0, 338.2 and 318.1 ns after the release with
 259 edges at every corner, and idd_off read 0.50 uA at tt.
 
+
+Pierce ceiling with a Q 6 coil at ss, 1.08 V and 85 C
+------------------------------------------------------
+
+Failure: ``make crossings`` on ca6aa8d found that a Q 6 coil never starts at ss,
+1.08 V and 85 C with either iref end (section Crossings). It was first read as the
+full-on bound falling with the reference's temperature drift.
+
+Runs (``signoff sim design/crossings.toml startup_q6 --corner ss_1v08_hot --samples 0
+--at iref=8u``, core extracted, on scratch worktrees of c9e5cda; gate amplitude
+measured here from each run's record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at ss, 1.08 V, 85 C
+     - Other figures
+   * - 1
+     - control tail fed with 1.2, 1.3 and 1.4 reference units
+     - no start with any; supply 1.384, 1.450 and 1.509 mA at 150 ns; the gate
+       amplitude decays with a time constant of 62 to 65 ns from 60 to 160 ns in all
+       three
+     - ``idd_fullon`` at fast_hot 1.803, 1.876 and 1.942 mA
+   * - 2
+     - M1 a quarter wider (8 more 5 um fingers written into the extracted netlist of
+       attempt 1 at 1.2 units, ngspice by hand)
+     - no start; the decay did not change
+     -
+   * - 3
+     - 1 pF more from each tank side to ground, C3 0.5 pF
+     - 107.4 mV, settled in 112.0 ns, 0.980 mA
+     - tt: 106.2 mV, 119.4 ns, 0.6665 mA; phase noise at fast_hot -113.4 dBc/Hz;
+       ``wake_settle`` at slow_cold 204.0 ns (miss); OTA input pair 197 mV at
+       slow_cold (miss)
+   * - 3a to 3c
+     - attempt 3 with the preset at 75, 67 and 60 % of the tail
+     - not run
+     - ``wake_settle`` at slow_cold 202.9, 201.8 and 200.7 ns (misses)
+   * - 4
+     - 0.5 pF more a side, C3 0.75 pF
+     - 106.6 mV, 46.3 ns
+     - ``wake_settle`` at slow_cold 203.7 ns (miss); OTA input pair 199.0 mV at slow_cold
+   * - 5
+     - attempt 3 with the control tail at 0.8 of a reference unit
+     - 106.0 mV, 44.9 ns, 0.964 mA
+     - ``wake_settle`` at slow_cold 199.57 ns; OTA input pair 209 mV at slow_cold;
+       loop step overshoot 2.37 % at tt; Q 15 with 12 uA at fast_hot 113.9 mV, 157.9 ns
+   * - 6
+     - attempt 5 with the wake delay at 70 kohm
+     - not run
+     - ``wake_settle`` at slow_cold 195.1 ns (wake delay 67.7 ns)
+   * - 7 (built)
+     - attempt 6 with the preset at 67 %
+     - 105.5 mV, 115.4 ns, 0.962 mA
+     - see below
+
+Cause: not the current. That more current and a wider M1 left the decay unchanged
+pointed at the tank, and an AC analysis of the port that the coil sees settled it:
+the whole oscillator at the crossing's operating point with the control node held at
+vdd (full-on), an AC current between coil_g and coil_d, and the coil's admittance taken
+out of the result (a scratch deck on the extracted netlist of attempt 1 at 1.2
+units). The active side showed -1.487 mS at 0.963 GHz against the Q 6 coil's 1.542 mS
+there, and -1.500 mS against 1.471 mS at ss, 1.08 V and -20 C, where the coil starts.
+The impedance locus of the course notes (Low-power Radio
+Design for the IoT, 10.1 Basic Oscillators, section Impedance Locus) gives the cause:
+the negative resistance that the stage shows in series with the coil peaks at
+R_c,max = 1 / (2 w C3 (1 + C3 / C12)), with C12 the series value of C1 and C2, at
+Gm_opt = w (C1 + C2 + C1 C2 / C3), and a coil whose r is above it cannot oscillate at
+any gm. With 1 pF each R_c,max is 27.5 ohm at 0.963 GHz before the device
+capacitances and losses, and Gm_opt is 18 mS; M1 at full-on gives about 17 mS (its
+32 fingers read 0.54 mS each at 290 ns in attempt 1 at 1.2 units), so it ran at the peak,
+and once the device's own capacitance and output conductance are counted the peak
+lay just under the Q 6 coil's loss where heat and the slow corner meet. With
+C1 = C2 = 2 pF and C3 = 0.5 pF the same expression gives 110 ohm at 73 mS. With ideal
+capacitors in the same deck the ratio of the active side's conductance to the coil's
+at the crossing was 1.06 with C3 1 pF and no addition, 1.49 with 0.5 pF added a side
+and C3 0.75 pF, 1.78 with 1 pF and 0.5 pF, 1.96 with 1.5 pF and 0.25 pF, and 2.08
+with 2 pF and no C3; the resonance moved by at most 1.8 %.
+
+Fix: the top level adds 1 pF from each tank side to ground (xc1top and xc2top,
+25.77 um squares as C1 and C2) and C3 falls to 0.5 pF (18.2 um square). The coil sees
+1.5 pF as before, so the frequency moved by 1.3 % at tt (0.9524 to 0.9400 GHz). The
+drawn core is unchanged; the two capacitors stand beside it with C3. The oscillator now
+needs less current: 0.6665 mA at tt against 0.7257 mA, and the phase noise at
+fast_hot is -113.4 dBc/Hz against -107.3 (attempt 3). Its larger pull on the
+amplitude made the start overshoot more, to about 250 to 330 mV, and the loop then
+undershoots by up to 45 %, so the wake at slow_cold ran over its 200 ns (attempts 3
+and 4). The control tail at 0.8 of a reference unit lowers the full-on bound and
+raises the control node's balance level, which also gives the OTA's input pair 209 mV
+at slow_cold; the wake delay at 70 kohm (about 54 ns at tt, 68 ns at slow_cold) and
+the preset at 67 % then left the wake at slow_cold 7 ns inside its limit. The
+reference reached 99.96 % of its final value when run rose at slow_cold. The envelope
+model's AC deck now reads every tank capacitor of the top level (``tank_lines`` in
+``benches/model.py``, with its tests).
+
+Figures of the built circuit at single corners (``signoff sim`` with ``--samples 0``,
+core extracted, on the scratch worktree before its commit): Q 6 with 8 uA at
+slow_cold 95.3 mV, 52.7 ns; Q 15 with 12 uA at fast_hot 113.9 mV, 146.7 ns; wake 165.1
+ns at tt and 143.8 ns at fast_hot; restart at slow_cold 68.4 ns; loop step overshoot
+2.60 % at slow_cold; ``idd_fullon`` at fast_hot with 12 uA 1.381 mA (1.631 mA before);
+the power-up ramp at slow_cold ready 329.2 ns after the release with 259 edges; the
+envelope model at tt within 0.32 % of the transistors. The whole CI run on the
+commit is in the results table of the README.
+
+Still missed: the OTA's input pair at ss with bcs passives, 1.08 V and -20 C reads
+180.8 mV (180.6 mV before), against the 200 mV of ``ota_headroom``. There the
+reference runs high over the low resistor values, the control stage passes only a
+small share of its tail, and its gate, which is the OTA's output, sits at 449 mV over
+a pair source at 268 mV. The 0.8 unit tail did not move it. Lifting it by 20 mV
+through the tail alone takes a tail of about 0.6 units, which leaves a Q 6 coil at
+ss, 1.08 V and 85 C too little current (it runs at 0.96 mA of a bound near 1.0 mA at
+0.6 units, estimated from the 0.8 unit run, not simulated). The fix belongs in the
+drawn core (the detector's level or the OTA's input pair) and was not made.
+
+Not rerun on the new tank: the seeded-noise check of the phase-noise estimate
+(``make pncheck``), whose reference Pierce in ``benches/pncheck_pierce.inc`` keeps
+1 pF a side and C3 at 1 pF, so its record belongs to the earlier tank.
