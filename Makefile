@@ -106,10 +106,13 @@ mismatch: size layout logic
 CROSSING_ENDS := ss_1v08_hot,ff_1v32_cold
 
 # A missed row makes signoff exit non-zero, so every part runs before the target fails.
+# The Q 10 start-up runs at iref 10 uA alone: it starts with the wake delay over, and iref reaches
+# nothing else (the 8 and 12 uA runs of the earlier record gave the same figures to the printed digit).
 crossings: size layout logic
 	mkdir -p build
 	status=0; \
-	$(SIGNOFF) sim design/crossings.toml startup slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log || status=1; \
+	$(SIGNOFF) sim design/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at iref=10u -j $(JOBS) --out build/crossings | tee build/crossings.log || status=1; \
+	$(SIGNOFF) sim design/crossings.toml slicer --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings_slicer | tee -a build/crossings.log || status=1; \
 	$(SIGNOFF) sim design/crossings.toml startup_q6 --corner $(CROSSING_ENDS) --samples 0 --at iref=8u,12u -j $(JOBS) --out build/crossings_q6 | tee -a build/crossings.log || status=1; \
 	$(SIGNOFF) sim design/crossings.toml startup_q15 --corner $(CROSSING_ENDS) --samples 0 --at iref=12u -j $(JOBS) --out build/crossings_q15 | tee -a build/crossings.log || status=1; \
 	exit $$status
