@@ -41,7 +41,12 @@ wrdata powerup_hold.dat v(q1) v(q0)
 alter vhold dc=0
 dc vvdd 0 1.32 2m
 wrdata powerup_up.dat v(run) v(xdut.clear)
-dc vvdd 1.32 0 -2m
+* The way down starts from a fresh operating point and steps 1 mV. Started from the way up's last
+* state, the sweep found no operating point at 1.32 V at slow_cold, and with 2 mV steps it found none
+* just past the clear's switch back (0.828 V there).
+reset
+alter vhold dc=0
+dc vvdd 1.32 0 -1m
 wrdata powerup_down.dat v(run) v(xdut.clear)
 shell python3 $ROOT/benches/cpu_time.py
 .endc

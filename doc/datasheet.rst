@@ -7,8 +7,9 @@ better within 1.1 mA, from 1.08 to 1.32 V and -20 to 85 C. You connect an off-ch
 of 17.26 nH between coil_g and coil_d, sink a 10 uA reference out of iref, and take a
 CMOS clock at clk. The ready output tells you when the clock is qualified.
 
-A single sg13_lv NMOS (M1) sustains the tank in a Pierce arrangement with C1, C2 and C3
-of 1 pF each. It is biased on the weak-inversion side of moderate inversion, so its
+A single sg13_lv NMOS (M1) sustains the tank in a Pierce arrangement with 2 pF from
+each side to ground (C1 and C2 of 1 pF in the drawn core, and 1 pF more beside each)
+and C3 of 0.5 pF across the coil. It is biased on the weak-inversion side of moderate inversion, so its
 large-signal transconductance follows the describing function
 I_b/I_bcritmin = x·I_B0(x)/(2·I_B1(x)) with x = A/(n·U_T). A PMOS source-follower
 detector on the gate node and its replica turn the gate amplitude into a DC offset, and
@@ -42,8 +43,9 @@ Block diagram
       |                                     bias <--- iref, en, pd
       +--> clk --> osc_ctrl --> ready            (run to slicer and osc_ctrl)
 
-The core (sustain, csrc, pkdet and ota with C1 and C2) is drawn. bias, slicer and C3
-are schematic, and osc_ctrl is synthesised onto the kit's standard cells.
+The core (sustain, csrc, pkdet and ota with C1 and C2) is drawn. bias, slicer, C3 and
+the two capacitors beside C1 and C2 are schematic, and osc_ctrl is synthesised onto the
+kit's standard cells.
 
 Pins
 ----

@@ -2307,3 +2307,28 @@ drawn core (the detector's level or the OTA's input pair) and was not made.
 Not rerun on the new tank: the seeded-noise check of the phase-noise estimate
 (``make pncheck``), whose reference Pierce in ``benches/pncheck_pierce.inc`` keeps
 1 pF a side and C3 at 1 pF, so its record belongs to the earlier tank.
+
+Power-up DC sweep at slow_cold after the wake resistor change
+-------------------------------------------------------------
+
+Failure: the CI run of 9c374bc (``bash .ci/run`` on a clean clone) ended SIGNOFF FAIL
+with the three rows of the powerup_dc bench unmeasured: at slow_cold the sweep of the
+supply down from 1.32 V found no operating point at its first point ("trouble with node
+iref"). Every other row of the specification passed. The deck's down sweep was a second
+DC analysis after the way up, and before the change it already took 67 s of processor
+time at slow_cold against 6 s at tt.
+
+Runs by hand on that run's deck (ngspice alone, slow_cold): an operating point at
+1.32 V alone converged; the down sweep after ``reset`` passed 1.32 V but found no
+operating point at 0.828 V, just past the clear's switch back; the same with the
+down sweep first failed on the way up at 0.828 V; ``rshunt=1e12``, or 200 gmin and
+source steps, did not help. A slow transient ramp down (13 mV/us) in place of the down
+sweep ran, but the clear's nodes, which carry nanoamperes near the switch, lagged: it
+asserted again at 0.551 V at tt against 0.625 V of the DC sweep, and not at all down
+to 0.1 V at fast_hot, so it was not used.
+
+Fix: the down sweep starts from a fresh operating point (``reset``) and steps 1 mV
+(0.5 mV also ran). ``signoff sim signoff/bucosc.toml powerup_dc --corner
+tt,slow_cold,fast_hot --samples 0`` on a scratch worktree: release 0.667, 0.869 and
+0.341 V, reassertion 0.6245, 0.8295 and 0.3095 V (0.625, 0.829 and 0.309 V with the
+2 mV steps of the earlier runs), and 149 s of processor time at slow_cold.

@@ -13,12 +13,14 @@ rppd from the detector's own current. Every current of the IP comes from a V_GS 
 reference in the bias block, so that flat part is V_GS times a ratio of resistors and
 falls with temperature while the ratio part rises, and neither follows iref, which
 holds the bias only through the wake delay after power-down. The OTA output steers a
-differential control stage whose tail is four reference units, set by a reference
+differential control stage whose tail is four units of 0.8 of the reference, set by a
 unit under a quarter replica of the control stage so that the copies hold however low
 the tail node sits, and a fast PMOS mirror copies that bounded control current 32
-times into the drain of the sustaining device. The bound falls with temperature as
-the reference does, so it starts a coil of Q 6 at slow_cold and keeps the supply
-under 2 mA with the coil shorted at fast_hot. The loop settles where the describing function balances the tank
+times into the drain of the sustaining device. The tank has 2 pF from each side to
+ground (C1 and C2 in the core and 1 pF beside each) and C3 of 0.5 pF across the coil:
+the loss that a Pierce stage can cancel at any transconductance rises as C3 falls
+against C1 and C2, and with 1 pF everywhere a coil of Q 6 did not start at ss,
+1.08 V and 85 C. The loop settles where the describing function balances the tank
 loss, I_b/I_bcritmin = x·I_B0(x)/(2·I_B1(x)) with x = A/(n·U_T). A self-biased
 slicer on the gate node turns the tank voltage into a CMOS clock for the divider, and
 osc_ctrl, a small block of the kit's standard cells, raises ready 256 clock edges after
@@ -46,6 +48,9 @@ in every testbench.
     |                                      bias <--- iref, en, pd
     +--> clk --> divider, osc_ctrl --> ready
 ```
+
+C1 and C2 (1 pF each) are in the drawn core; the top level adds 1 pF from coil_g and
+from coil_d to ground beside them, and C3.
 
 ## Ports
 
