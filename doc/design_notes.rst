@@ -622,6 +622,43 @@ the CI run of ca6aa8d). Sample 11, the only new one, gave 110.3 mV, 51.07 % and
 87.1 ns. The mismatch record above therefore still belongs to the earlier circuit at
 slow_cold and fast_hot and beyond sample 11 at tt.
 
+On the circuit with 2 pF tank sides, ``make mismatch`` ran whole (its three commands,
+the tt one from the target with ``JOBS=3`` and the other two by hand at once with
+``-j 2``, on a clean clone of 9c374bc at the lowest priority, core extracted). At tt
+the nominal run and samples 1 and 2 ran past signoff's 30 minutes while CI held the
+processors; the figures below take them from the CI run of the same commit, whose ten
+samples draw the same seeds (samples 3 to 10 agree to the printed digit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude (mV)
+     - Duty (%)
+     - Settling (ns)
+     - OTA input pair (mV)
+   * - tt, 50 samples
+     - 95.3 (sample 34) to 111.1 (sample 17), sigma 3.3
+     - 49.69 (sample 33) to 51.96 (sample 12), sigma 0.49
+     - 102.4 to 117.2, sigma 3.1
+     - 468.6 to 498.9
+   * - slow_cold, 20 samples
+     - 93.9 (sample 6) to 102.1 (sample 17), sigma 2.5
+     - 48.38 (sample 2) to 53.54 (sample 12), sigma 1.2
+     - 101.0 to 108.7, sigma 2.2
+     - **194.6 (sample 15, miss)** to 224.3
+   * - fast_hot, 20 samples
+     - 107.8 (sample 2) to 119.2 (sample 17), sigma 3.1
+     - 50.41 (sample 9) to 51.71 (sample 12), sigma 0.37
+     - 69.3 to 76.4, sigma 2.0
+     - 794.6 to 820.7
+
+Every sample holds the rows amp, duty and settle, and the amplitude stays inside the aim
+of 75 to 125 mV. One sample misses a project row: at slow_cold sample 15 the OTA's input
+pair has 194.6 mV against the 200 mV of ``ota_headroom`` (209.0 mV nominal), the same
+weakness as at ss with bcs passives (section Crossings). It is listed in
+``signoff/pending``.
+
 Crossings
 ---------
 
@@ -837,7 +874,7 @@ that it commits, core extracted). Every row held. The settling at ss, 1.08 V and
      - 0.813
      - 51.05
      - 17
-   * - ff, wcs passives, 1.2 V, 27 C
+   * - ff, wcs passives, 1.32 V, 85 C
      - 0.916
      - 122.6
      - 130.7
@@ -845,7 +882,7 @@ that it commits, core extracted). Every row held. The settling at ss, 1.08 V and
      - 0.922
      - 51.12
      - 23
-   * - ss, bcs passives, 1.2 V, 27 C
+   * - ss, bcs passives, 1.08 V, -20 C
      - 0.997
      - 91.9
      - 96.3
@@ -915,19 +952,19 @@ wake delay). The slicer settled within 26 ns at every crossing.
      - 111.4
      - 118.5
      - 708
-   * - ff, wcs passives, 1.2 V, 27 C
+   * - ff, wcs passives, 1.32 V, 85 C
      - 0.9143
      - 102.5
      - 145.1
      - 865
-   * - ss, bcs passives, 1.2 V, 27 C
+   * - ss, bcs passives, 1.08 V, -20 C
      - 0.9968
      - 108.6
      - 102.4
      - 181
 
 Every start-up row holds at every crossing, and the amplitude stays within 98.9 to
-111.4 mV. The OTA's input pair has 181 mV at ss with bcs passives, 1.2 V and 27 C,
+111.4 mV. The OTA's input pair has 181 mV at ss with bcs passives, 1.08 V and -20 C,
 under the 200 mV of ``ota_headroom``. The reference runs at its highest current
 there, with slow thresholds over the lowest resistor values, and the cause was not
 looked into further. It is listed in ``signoff/pending`` as a miss of the crossings,
@@ -946,6 +983,125 @@ have the least room. This is a miss of R22 at a crossing. It is listed in
 three corners of CI. The Q 15 coil with 12 uA at ss, 1.08 V and 85 C reached
 111.5 mV and settled in 128.1 ns, with ready 173.9 ns after. Its run at ff, 1.32 V
 and -20 C had not finished when these notes were written, so it has no figures here.
+
+The crossings were run again once the tank had 2 pF a side (``make crossings JOBS=2`` on
+a clean clone of 9c374bc, core extracted, at the lowest priority beside CI; the Q 10
+start-up now runs at iref 10 uA alone). The start-ups at ff and at ss with 1.08 V and
+85 C ran past signoff's 30 minutes while CI held the processors, and ran again with the
+same command limited to them once CI had ended. The slicer settled within 26 ns at
+every crossing, with a duty of 50.83 to 51.41 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f (GHz)
+     - Amplitude (mV)
+     - Settling (ns)
+     - OTA input pair (mV)
+     - idd (mA)
+   * - ff, 1.08 V, 85 C
+     - 0.9849
+     - 111.3
+     - 80.5
+     - 595
+     - 0.650
+   * - ss, 1.08 V, 85 C
+     - 0.9014
+     - 109.6
+     - 106.5
+     - 392
+     - 0.652
+   * - ff, 1.32 V, -20 C
+     - 0.9844
+     - 102.3
+     - 135.4
+     - 603
+     - 0.691
+   * - tt, 1.08 V, -20 C
+     - 0.9400
+     - 99.3
+     - 104.5
+     - 302
+     - 0.598
+   * - tt, 1.32 V, -20 C
+     - 0.9397
+     - 101.1
+     - 102.4
+     - 511
+     - 0.669
+   * - tt, 1.08 V, 85 C
+     - 0.9404
+     - 110.3
+     - 91.7
+     - 501
+     - 0.656
+   * - tt, 1.32 V, 85 C
+     - 0.9405
+     - 111.8
+     - 74.6
+     - 712
+     - 0.723
+   * - ff, wcs passives, 1.32 V, 85 C
+     - 0.9016
+     - 102.3
+     - 69.8
+     - 865
+     - 0.751
+   * - ss, bcs passives, 1.08 V, -20 C
+     - 0.9854
+     - 109.0
+     - 95.7
+     - **181 (miss)**
+     - 0.606
+
+Every Q 10 start-up row holds at every crossing except ``ota_headroom`` at ss with bcs
+passives (180.8 mV), and the amplitude stays within 99.3 to 111.8 mV. The 0.7 mA
+stretch row now holds at seven of the nine crossings (up to 0.751 mA at ff with wcs
+passives).
+
+The cases that bound the range: a Q 6 coil at ss, 1.08 V and 85 C now starts with
+both iref ends (105.5 mV, settled in 115.4 ns, ready 203.5 ns later, 0.962 mA), and at
+ff, 1.32 V and -20 C reads 101.1 mV, 84.9 ns, ready 189.6 ns later. A Q 15 coil with
+12 uA reads 111.2 mV and 94.5 ns at ss, 1.08 V and 85 C. At ff, 1.32 V and -20 C it
+reaches 103.0 mV but settles only 240.5 ns after enable, and ready leads the settled
+amplitude by 31.1 ns: a miss of ``settle_q15`` (200 ns) and of the ready lead (50 ns),
+listed in ``signoff/pending``. Its record shows the cause: from the preset the
+amplitude overshoots to 311 mV by 40 ns; while it is high the OTA pulls the control
+node down at its whole tail, far below the balance, and the oscillation falls to
+4.9 mV at 115 ns before it grows again, overshoots to 172 mV and rings in. Fast
+devices, the cold and 1.32 V give the preset the most current there, and the Q 15
+coil the least loss.
+
+Two attempts on the preset, each on a scratch worktree of fddc965 with ``signoff sim``
+at one crossing or corner (``--samples 0``, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preset
+     - Q 15, 12 uA, ff, 1.32 V, -20 C
+     - Q 6, 8 uA, ss, 1.08 V, 85 C
+     - ``wake_settle`` at slow_cold
+   * - 67 % (built)
+     - 240.5 ns, lead 31.1 ns
+     - 115.4 ns
+     - 192.9 ns
+   * - 50 % (2 units)
+     - 198.8 ns, lead 73.9 ns
+     - 153.9 ns
+     - 190.7 ns
+   * - 33 % (1 unit)
+     - 172.3 ns, lead 103.5 ns
+     - does not settle by 320 ns (118.5 mV at the end)
+     - 188.5 ns
+
+At 50 % both bounding crossings hold, the Q 15 one by 1.2 ns, past the 180 ns aim. It
+was not taken: the records of this section, of ``make range`` and of ``make mismatch``
+had been made on the 67 % preset, there was no time left to run them again, and no
+other bench was run with it. A preset fixed as a share of the tail cannot serve both
+ends by much; the next step is a preset that follows the tank's need, or a limit on
+how far the OTA can pull the control node below the preset during the start.
 
 Wake at slow_cold after the vbn change
 --------------------------------------
@@ -1616,14 +1772,18 @@ tt --samples 0`` followed by ``python3 benches/model.py --qsweep``. A scratch co
 the model with a 15 to 20 ns lag on the mirror load settled in 123 to 139 ns at Q 15.
 The model was not mended: the lag would need its own fit from an AC run of the OTA,
 and the settling time jumps by about 60 ns when the dip leaves the 10 % band, so the
-model's settling stays a guide and not a prediction. At Q 6 the model reads 10.7 %
-above the transistors' amplitude at tt, because it does not hold the transistors'
-slow growth near the full-on bound, where they take about 1.4 mA of supply. Since the
-bias no longer follows iref, the model's sweep gives the same figures at 8 and 12 uA.
+model's settling stays a guide and not a prediction. Since the bias no longer follows
+iref, the model's sweep gives the same figures at 8 and 12 uA. On the run of ca6aa8d
+the model read 10.7 % above the transistors' amplitude with a Q 6 coil at tt, which
+then grew slowly near its full-on bound. On the 2 pF tank sides (the table below, from
+9c374bc) the model's amplitude is within 1.0 % of the transistors in every case, while
+its settling is 30 to 53 % short with a Q 15 coil and 29 to 225 % long with a Q 6 coil,
+which the transistors now start in 35 to 93 ns. The cause of the Q 6 gap was not looked
+for, and the model was not changed.
 
 .. range table: generated by doc/range_table.py, do not edit by hand
 
-Generated from the run folders of ``make range on ca6aa8d, its steps run side by side`` on 2026-12-26. The start-up figures come from the extracted core, schematic bias and slicer, osc_ctrl in d_cosim, the wake and restart figures from the extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load, and the model figures from the envelope model, fitted to block benches at the same corner.
+Generated from the run folders of ``make range on 9c374bc, its steps run side by side`` on 2026-12-26. The start-up figures come from the extracted core, schematic bias and slicer, osc_ctrl in d_cosim, the wake and restart figures from the extracted core, schematic bias and slicer, osc_ctrl's clock-pin cells as the clock's load, and the model figures from the envelope model, fitted to block benches at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -1641,258 +1801,258 @@ Generated from the run folders of ``make range on ca6aa8d, its steps run side by
      - tt
      - 6
      - 8 uA
-     - 93.4
-     - 154.4
-     - 50
-     - 1.572
+     - 103.7
+     - 34.9
+     - 48
+     - 0.910
    * - startup_q6
      - tt
      - 6
      - 12 uA
-     - 93.4
-     - 154.4
-     - 50
-     - 1.576
+     - 103.7
+     - 34.9
+     - 48
+     - 0.914
    * - startup_q15
      - tt
      - 15
      - 8 uA
-     - 106.9
-     - 140.0
+     - 106.8
+     - 156.9
      - 47
-     - 0.556
+     - 0.526
    * - startup_q15
      - tt
      - 15
      - 12 uA
-     - 106.9
-     - 140.0
-     - 48
-     - 0.560
+     - 106.8
+     - 156.9
+     - 47
+     - 0.530
    * - wake
      - tt
      - 6
      - 8 uA
-     - 87.7
-     - 116.6
-     - 50
-     - 1.430
+     - 103.4
+     - 148.3
+     - 48
+     - 0.909
    * - wake
+     - tt
+     - 6
+     - 12 uA
+     - 103.4
+     - 153.5
+     - 48
+     - 0.913
+   * - wake
+     - tt
+     - 15
+     - 8 uA
+     - 106.0
+     - **226.5, misses 200**
+     - 47
+     - 0.526
+   * - wake
+     - tt
+     - 15
+     - 12 uA
+     - 106.1
+     - **223.3, misses 200**
+     - 47
+     - 0.530
+   * - restart
+     - tt
+     - 6
+     - 8 uA
+     - 103.9
+     - 90.8
+     - 47
+     - 0.911
+   * - restart
+     - tt
+     - 6
+     - 12 uA
+     - 103.9
+     - 90.8
+     - 47
+     - 0.915
+   * - restart
      - tt
      - 15
      - 8 uA
      - 106.4
-     - **240.4, misses 200**
-     - 47
-     - 0.555
+     - 130.8
+     - 46
+     - 0.526
    * - restart
      - tt
+     - 15
+     - 12 uA
+     - 106.4
+     - 130.8
+     - 46
+     - 0.530
+   * - startup_q6
+     - slow_cold
      - 6
      - 8 uA
-     - 92.5
-     - 165.5
+     - 95.3
+     - 52.7
+     - 46
+     - 0.832
+   * - startup_q6
+     - slow_cold
+     - 6
+     - 12 uA
+     - 95.3
+     - 52.7
+     - 45
+     - 0.836
+   * - startup_q15
+     - slow_cold
+     - 15
+     - 8 uA
+     - 99.1
+     - 155.7
+     - 45
+     - 0.470
+   * - startup_q15
+     - slow_cold
+     - 15
+     - 12 uA
+     - 99.1
+     - 155.7
+     - 45
+     - 0.474
+   * - wake
+     - slow_cold
+     - 6
+     - 8 uA
+     - 95.2
+     - 165.4
+     - 45
+     - 0.833
+   * - wake
+     - slow_cold
+     - 15
+     - 8 uA
+     - 98.7
+     - **253.6, misses 200**
+     - 45
+     - 0.469
+   * - restart
+     - slow_cold
+     - 6
+     - 8 uA
+     - 95.4
+     - 83.5
+     - 45
+     - 0.833
+   * - restart
+     - slow_cold
+     - 15
+     - 8 uA
+     - 99.0
+     - 111.5
+     - 45
+     - 0.470
+   * - startup_q6
+     - fast_hot
+     - 6
+     - 8 uA
+     - 110.5
+     - 92.8
+     - 49
+     - 0.991
+   * - startup_q6
+     - fast_hot
+     - 6
+     - 12 uA
+     - 110.5
+     - 92.8
+     - 49
+     - 0.995
+   * - startup_q15
+     - fast_hot
+     - 15
+     - 8 uA
+     - 113.9
+     - 146.7
+     - 49
+     - 0.615
+   * - startup_q15
+     - fast_hot
+     - 15
+     - 12 uA
+     - 113.9
+     - 146.7
+     - 49
+     - 0.619
+   * - wake
+     - fast_hot
+     - 6
+     - 8 uA
+     - 110.7
+     - 156.1
      - 50
-     - 1.624
-   * - restart
-     - tt
-     - 15
-     - 8 uA
-     - 107.2
-     - 150.6
-     - 48
-     - 0.556
-   * - startup_q6
-     - slow_cold
-     - 6
-     - 8 uA
-     - 91.3
-     - 121.3
-     - 48
-     - 1.437
-   * - startup_q6
-     - slow_cold
-     - 6
-     - 12 uA
-     - 91.3
-     - 121.3
-     - 48
-     - 1.441
-   * - startup_q15
-     - slow_cold
-     - 15
-     - 8 uA
-     - 99.5
-     - 130.3
-     - 45
-     - 0.499
-   * - startup_q15
-     - slow_cold
-     - 15
-     - 12 uA
-     - 99.5
-     - 130.3
-     - 45
-     - 0.503
+     - 0.992
    * - wake
-     - slow_cold
-     - 6
-     - 8 uA
-     - 90.9
-     - 117.8
-     - 48
-     - 1.418
-   * - wake
-     - slow_cold
-     - 6
-     - 12 uA
-     - 89.1
-     - 112.8
-     - 47
-     - 1.379
-   * - wake
-     - slow_cold
-     - 15
-     - 8 uA
-     - 99.8
-     - **255.9, misses 200**
-     - 45
-     - 0.500
-   * - wake
-     - slow_cold
-     - 15
-     - 12 uA
-     - 99.6
-     - **254.8, misses 200**
-     - 45
-     - 0.503
-   * - restart
-     - slow_cold
-     - 6
-     - 8 uA
-     - 91.6
-     - 143.7
-     - 48
-     - 1.516
-   * - restart
-     - slow_cold
-     - 6
-     - 12 uA
-     - 91.6
-     - 143.7
-     - 48
-     - 1.520
-   * - restart
-     - slow_cold
-     - 15
-     - 8 uA
-     - 99.3
-     - 121.2
-     - 46
-     - 0.499
-   * - restart
-     - slow_cold
-     - 15
-     - 12 uA
-     - 99.3
-     - 121.2
-     - 46
-     - 0.503
-   * - startup_q6
-     - fast_hot
-     - 6
-     - 8 uA
-     - 103.8
-     - 146.2
-     - 52
-     - 1.441
-   * - startup_q6
      - fast_hot
      - 6
      - 12 uA
-     - 103.8
-     - 146.2
-     - 52
-     - 1.445
-   * - startup_q15
+     - 111.1
+     - 167.1
+     - 50
+     - 0.997
+   * - wake
      - fast_hot
      - 15
      - 8 uA
      - 113.9
-     - 169.1
+     - 176.0
      - 49
-     - 0.641
-   * - startup_q15
-     - fast_hot
-     - 15
-     - 12 uA
-     - 113.9
-     - 169.1
-     - 49
-     - 0.644
-   * - wake
-     - fast_hot
-     - 6
-     - 8 uA
-     - 98.5
-     - 194.6, over the aim of 180
-     - 52
-     - 1.397
-   * - wake
-     - fast_hot
-     - 6
-     - 12 uA
-     - 98.5
-     - **212.0, misses 200**
-     - 51
-     - 1.401
-   * - wake
-     - fast_hot
-     - 15
-     - 8 uA
-     - 114.9
-     - **209.8, misses 200**
-     - 49
-     - 0.642
+     - 0.616
    * - wake
      - fast_hot
      - 15
      - 12 uA
-     - 114.7
-     - **200.7, misses 200**
+     - 113.7
+     - 169.9
      - 49
-     - 0.646
+     - 0.619
    * - restart
      - fast_hot
      - 6
      - 8 uA
-     - 105.0
-     - 93.4
-     - 52
-     - 1.456
+     - 110.6
+     - 78.8
+     - 50
+     - 0.992
    * - restart
      - fast_hot
      - 6
      - 12 uA
-     - 105.0
-     - 93.4
-     - 52
-     - 1.460
+     - 110.6
+     - 78.8
+     - 50
+     - 0.996
    * - restart
      - fast_hot
      - 15
      - 8 uA
-     - 114.4
-     - 186.6, over the aim of 180
-     - 49
-     - 0.642
+     - 115.0
+     - 162.7
+     - 50
+     - 0.616
    * - restart
      - fast_hot
      - 15
      - 12 uA
-     - 114.4
-     - 186.6, over the aim of 180
-     - 49
-     - 0.646
+     - 115.0
+     - 162.7
+     - 50
+     - 0.620
 
 The envelope model beside the start-up runs, with the model's difference in percent of the transistor figure:
 
@@ -1912,127 +2072,136 @@ The envelope model beside the start-up runs, with the model's difference in perc
    * - tt
      - 6
      - 8 uA
-     - 93.4
-     - 103.5
-     - **+10.8**
-     - 154.4
-     - 155.6
-     - +0.7
-   * - tt
-     - 6
-     - 12 uA
-     - 93.4
-     - 103.5
-     - **+10.8**
-     - 154.4
-     - 155.6
-     - +0.7
-   * - tt
-     - 15
-     - 8 uA
-     - 106.9
-     - 107.6
-     - +0.7
-     - 140.0
-     - 80.2
-     - **-42.8**
-   * - tt
-     - 15
-     - 12 uA
-     - 106.9
-     - 107.6
-     - +0.7
-     - 140.0
-     - 80.2
-     - **-42.8**
-   * - slow_cold
-     - 6
-     - 8 uA
-     - 91.3
-     - 95.2
-     - +4.3
-     - 121.3
-     - 129.3
-     - +6.6
-   * - slow_cold
-     - 6
-     - 12 uA
-     - 91.3
-     - 95.2
-     - +4.3
-     - 121.3
-     - 129.3
-     - +6.6
-   * - slow_cold
-     - 15
-     - 8 uA
-     - 99.5
-     - 100.1
+     - 103.7
+     - 104.2
      - +0.6
-     - 130.3
-     - 73.0
-     - **-44.0**
+     - 34.9
+     - 113.5
+     - **+225.4**
+   * - tt
+     - 6
+     - 12 uA
+     - 103.7
+     - 104.2
+     - +0.6
+     - 34.9
+     - 113.5
+     - **+225.4**
+   * - tt
+     - 15
+     - 8 uA
+     - 106.8
+     - 107.2
+     - +0.4
+     - 156.9
+     - 80.0
+     - **-49.0**
+   * - tt
+     - 15
+     - 12 uA
+     - 106.8
+     - 107.2
+     - +0.4
+     - 156.9
+     - 80.0
+     - **-49.0**
+   * - slow_cold
+     - 6
+     - 8 uA
+     - 95.3
+     - 96.2
+     - +1.0
+     - 52.7
+     - 102.2
+     - **+93.8**
+   * - slow_cold
+     - 6
+     - 12 uA
+     - 95.3
+     - 96.2
+     - +1.0
+     - 52.7
+     - 102.2
+     - **+93.8**
+   * - slow_cold
+     - 15
+     - 8 uA
+     - 99.1
+     - 99.7
+     - +0.6
+     - 155.7
+     - 73.5
+     - **-52.8**
    * - slow_cold
      - 15
      - 12 uA
-     - 99.5
-     - 100.1
+     - 99.1
+     - 99.7
      - +0.6
-     - 130.3
-     - 73.0
-     - **-44.0**
+     - 155.7
+     - 73.5
+     - **-52.8**
    * - fast_hot
      - 6
      - 8 uA
-     - 103.8
-     - 110.4
-     - +6.4
-     - 146.2
-     - 176.3
-     - **+20.6**
+     - 110.5
+     - 111.2
+     - +0.6
+     - 92.8
+     - 119.5
+     - **+28.7**
    * - fast_hot
      - 6
      - 12 uA
-     - 103.8
-     - 110.4
-     - +6.4
-     - 146.2
-     - 176.3
-     - **+20.6**
+     - 110.5
+     - 111.2
+     - +0.6
+     - 92.8
+     - 119.5
+     - **+28.7**
    * - fast_hot
      - 15
      - 8 uA
      - 113.9
-     - 114.6
-     - +0.6
-     - 169.1
-     - 107.5
-     - **-36.4**
+     - 114.2
+     - +0.3
+     - 146.7
+     - 102.3
+     - **-30.2**
    * - fast_hot
      - 15
      - 12 uA
      - 113.9
-     - 114.6
-     - +0.6
-     - 169.1
-     - 107.5
-     - **-36.4**
+     - 114.2
+     - +0.3
+     - 146.7
+     - 102.3
+     - **-30.2**
 
 .. end of range table
 
-The whole range holds on the transistors for the start-up: every case of coil Q and
-iref at every corner reaches 91.3 to 113.9 mV and settles within 169.1 ns, inside the
-aim of 75 to 125 mV and 180 ns, and the two iref ends give the same figures. restart
-holds 200 ns with both coils (up to 186.6 ns, Q 15 at fast_hot). wake does not: with
-the Q 15 coil it takes 200.7 to 255.9 ns at every corner, and with the Q 6 coil at
-fast_hot and 12 uA 212.0 ns, the only case where the iref end moved a figure (194.6 ns
-at 8 uA), because iref reaches the wake delay. wake is therefore held at Q 10 by its
-row and the datasheet gives these figures for the other coils. The model agrees with
-the transistors' amplitude within 10 % in every case but Q 6 at tt (10.8 % high), and
-its settling differs by up to 44 %, for the cause given above. Four Q 6 runs of the
-first pass (tt and slow_cold, both iref ends) were stopped by a clean-up of scratch
-processes and ran again with the same ``signoff sim`` command limited to those cases,
-and the table reads their folders.
+The table above is from the 2 pF tank sides (``make range`` on a clean clone of
+9c374bc, its steps run side by side: the start-up runs with ``JOBS=2`` at the lowest
+priority beside CI, then wake and restart at each corner and the model sweep at each
+corner, each with the command of the target, by hand and at once, once CI had ended).
+Two Q 6 runs at tt ran past signoff's 30 minutes while CI held the processors and ran
+again with the same ``signoff sim`` command limited to them; the table reads their
+folders. At fast_hot both iref ends settled alike, so wake and restart ran at both.
+
+Every start-up case of coil Q and iref at every corner reaches 95.3 to 113.9 mV and
+settles within 156.9 ns, inside the aim of 75 to 125 mV and 180 ns, and the two iref
+ends give the same figures. restart holds 200 ns with both coils (up to 162.7 ns, Q 15
+at fast_hot). wake now holds 200 ns with the Q 6 coil at every corner (148.3 to
+167.1 ns, against up to 212.0 ns on ca6aa8d) and with the Q 15 coil at fast_hot
+(169.9 and 176.0 ns), but not with the Q 15 coil at tt (223.3 and 226.5 ns) and
+slow_cold (253.6 ns). wake is therefore still held at Q 10 by its row, and the datasheet
+gives these figures for the other coils. The model's agreement is given above the
+table.
+
+The record before, on ca6aa8d (1 pF tank sides and C3 at 1 pF): every start-up case
+reached 91.3 to 113.9 mV and settled within 169.1 ns; restart held 200 ns (up to
+186.6 ns); wake with the Q 15 coil took 200.7 to 255.9 ns at every corner and with the
+Q 6 coil at fast_hot and 12 uA 212.0 ns.
 
 Power-on clear
 --------------

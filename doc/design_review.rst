@@ -236,11 +236,14 @@ R22 to R24. Their figures are from runs with the core extracted.
        which falls with temperature as the bound needs, so the full-on bound, the
        detector offset, the cascode drop and the OTA follow neither iref nor the
        resistor's corner. iref only holds vbp through the wake delay. The OTA runs at
-       5 uA for headroom at 1.08 V, and the preset starts the control stage at 80 % of
-       its tail. Each attempt is in the design notes. The wake at slow_cold keeps only
-       2.5 ns of its 200 ns, and at the crossing of ss, 1.08 V and 85 C a Q 6 coil
-       still does not start, because the bound now falls with temperature. That case
-       is open in ``signoff/pending``.
+       5 uA for headroom at 1.08 V. At the crossing of ss, 1.08 V and 85 C a Q 6 coil
+       still did not start at any current: the loss that a Pierce stage can cancel
+       peaks whatever gm, and with 1 pF at each side and across the coil that peak lay
+       under the coil's loss there. The top level now adds 1 pF from each tank side to
+       ground and C3 is 0.5 pF, which keeps the frequency; the control tail is 0.8 of a
+       reference unit, the preset starts it at 67 % and the wake delay is 70 kohm, so
+       the larger start overshoot still settles in time. Each attempt is in the design
+       notes. The wake at slow_cold keeps 7.1 ns of its 200 ns.
      - project rows ``amp``, ``settle``, ``function`` and ``ready`` for Q 6 with 8 and
        12 uA at slow_cold and Q 15 with 12 uA at fast_hot, ``ota_headroom`` and
        ``ota_headroom_q6`` at every corner, ``idd_fullon`` with 12 uA at every corner,
