@@ -2442,8 +2442,8 @@ Fix: the top level adds 1 pF from each tank side to ground (xc1top and xc2top,
 25.77 um squares as C1 and C2) and C3 falls to 0.5 pF (18.2 um square). The coil sees
 1.5 pF as before, so the frequency moved by 1.3 % at tt (0.9524 to 0.9400 GHz). The
 drawn core is unchanged; the two capacitors stand beside it with C3. The oscillator now
-needs less current: 0.6665 mA at tt against 0.7257 mA, and the phase noise at
-fast_hot is -113.4 dBc/Hz against -107.3 (attempt 3). Its larger pull on the
+needs less current: 0.6665 mA at tt against 0.7257 mA in attempt 3, and 0.6531 mA in the
+CI run of 9c374bc, and the phase noise at fast_hot is -113.4 dBc/Hz against -107.3. Its larger pull on the
 amplitude made the start overshoot more, to about 250 to 330 mV, and the loop then
 undershoots by up to 45 %, so the wake at slow_cold ran over its 200 ns (attempts 3
 and 4). The control tail at 0.8 of a reference unit lowers the full-on bound and
