@@ -284,7 +284,10 @@ for ca6aa8d, so CI misses the 30 minutes that it aims at. The processor time of 
 bench rose by 15 to 40 % over the run of ca6aa8d, the slicer's by 36 % though its
 circuit and deck did not change, so most of the rise is the records that shared the
 machine, not the circuit. The mended slow_cold sweep of powerup_dc took 149 s in its
-scratch run, against the 84 s of its failed run here. The table below comes from that run. The rows in `signoff/pending` are
+scratch run, against the 84 s of its failed run here. A run on a clean clone of
+7bae832, with the mended deck and nothing else on the machine, took 2955 s (about 49
+minutes) and ended SIGNOFF PASS for bucosc (70 of 70 rows, faults 5 of 5) and for
+osc_core; its benches and faults took 316 processor-minutes. The table below comes from that run. The rows in `signoff/pending` are
 the project's own records outside CI (the seeded-noise check of the phase-noise
 estimate and two misses at crossings), and gate nothing there.
 
