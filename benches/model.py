@@ -151,8 +151,11 @@ def tank_lines(path=ROOT / "circuits" / "bucosc.spice"):
         if words[1] not in nodes or words[2] not in nodes:
             raise BenchError(f"{path}: capacitor {words[0]} is not on the tank's nodes")
         found.append(" ".join([words[0], nodes[words[1]], nodes[words[2]], *words[3:]]))
-    if not any(line.split()[0].lower() == "xc3" for line in found):
+    count = sum(line.split()[0].lower() == "xc3" for line in found)
+    if count == 0:
         raise BenchError(f"{path} has no xc3 line")
+    if count > 1:
+        raise BenchError(f"{path} has {count} xc3 lines")
     return found
 
 
