@@ -78,7 +78,8 @@ Pins
      - sliced clock, rated for one flip-flop clock pin (sg13g2_dfrbp_1) of the divider
    * - ready
      - output
-     - clock qualified, high from 256 rising clk edges after run until en falls or pd rises
+     - clock qualified, high from 256 rising clk edges after run until en falls or pd
+       rises. It does not fall if clk stops.
 
 Modes
 -----
@@ -138,15 +139,20 @@ settled, but 31 ns after against the 50 ns that the rows hold. That case is open
    * - Quantity
      - Range
    * - Supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, held steady while the part runs
    * - Temperature
      - -20 to 85 C
    * - Reference current
      - 10 uA ±20 %, from a sink that falls to zero as the pin nears vss
    * - Coil
-     - 17.26 nH, Q from 6 to 15 (17.26 to 7.2 ohm in series), off chip
+     - 17.26 nH, Q from 6 to 15 (17.26 to 7.2 ohm in series), off chip, with no
+       capacitance on coil_g or coil_d beyond the core's own
    * - Clock load
      - one sg13g2_dfrbp_1 clock pin on its own supply
+
+Pad, ESD and package capacitance on coil_g and coil_d adds to the tank and lowers the
+frequency. The slow_cold figure of 0.9012 GHz is 6 % above the specification's
+0.85 GHz, so keep that capacitance small.
 
 Start-up
 --------
@@ -156,8 +162,13 @@ Take pd low, then raise en. The amplitude settles within 10 % of its final value
 ready_in_run), at least 50 ns after the amplitude has settled with coils of Q 6, 10
 and 15 at every corner (rows ready_after_settle, ready_after_settle_q6,
 ready_after_settle_q15 and the ready rows of the bounding cases). The shortest lead of
-the CI run below was 126.7 ns, with the Q 15 coil at fast_hot. Use the clock once ready is high. ready falls at once when en
-falls or pd rises, and the count starts again at the next enable. If you release pd
+the CI run below was 126.7 ns, with the Q 15 coil at fast_hot. Use the clock once ready
+is high. The amplitude loop does not follow fast changes of vdd. A fast step of the
+supply within its range can stop the tank and clk for a while, and ready, which does not
+watch the clock once it has risen, stays high. With en tied to a supply that is still
+ramping when ready rises, ready can come before the amplitude has settled, so raise en
+once vdd is steady if you need the settled amplitude at ready. ready falls at once when
+en falls or pd rises, and the count starts again at the next enable. If you release pd
 with en already high, the part stays in standby for the wake delay and then starts as
 above (row wake_settle). The wake and restart rows hold the Q 10 coil. With coils of
 Q 6 and Q 15 they are recorded by ``make range`` and given in the design notes. restart

@@ -269,6 +269,13 @@ R22 to R24. Their figures are from runs with the core extracted.
        ready at least 50 ns after settling, and the datasheet states that figure.
      - ``ready_after_settle``, ``ready_after_settle_q6``, ``ready_after_settle_q15``
        and the ready rows of the three bounding cases
+   * - D1
+     - A fast vdd step within range stopped clk with ready high, ready rose before
+       settling on a ramping supply, and coil-pin capacitance can take f under
+       0.85 GHz.
+     - minor
+     - Stated in the datasheet.
+     - datasheet, Pins, Operating conditions, Start-up
 
 Review of the revised plan
 --------------------------

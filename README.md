@@ -62,7 +62,7 @@ from coil_d to ground beside them, and C3.
 | en | input | enable, active high |
 | pd | input | power-down, active high, overrides en |
 | clk | output | sliced clock into one divider flop |
-| ready | output | clock qualified, high from 256 rising clk edges after run until en falls or pd rises |
+| ready | output | clock qualified, high from 256 rising clk edges after run until en falls or pd rises. It does not fall if clk stops. |
 
 | pd | en | State | Behaviour |
 |---|---|---|---|
